@@ -24,16 +24,11 @@ def nodesets(snapshot_text):
 
 
 def seeded_deck(deck_text, seeds):
-    out = []
-    placed = False
-    for line in deck_text.splitlines():
-        if not placed and line.strip().lower().startswith(".control"):
-            out.extend(seeds)
-            placed = True
-        out.append(line)
-    if not placed:
-        raise ValueError("deck has no .control block")
-    return "\n".join(out) + "\n"
+    lines = deck_text.splitlines()
+    if not lines or not any(line.strip().lower() == ".end" for line in lines):
+        raise ValueError("deck has no .end line")
+    # the first line of a deck is its title, so the seeds go right after it
+    return "\n".join(lines[:1] + seeds + lines[1:]) + "\n"
 
 
 def main(argv):

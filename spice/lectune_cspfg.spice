@@ -5,9 +5,10 @@
 * virtual rails vsn and vsp are AC grounds for the differential signal. A
 * starved inverter with a tail of its own has almost no transconductance in
 * band, because the saturated starving device degenerates it.
-* The NMOS tail (vt_n) sets the current. The PMOS tail is sized to carry
-* about three times as much, so it sits in triode and the output common mode
-* settles near vdd less one PMOS Vsg.
+* The NMOS tail (vt_n) sets the current. The PMOS tail is a short device
+* that can carry several times as much, so it sits in triode, the output common
+* mode settles near vdd less one PMOS Vsg, and its gate adds little load to the
+* shared P line.
 
 .subckt lectune_cspfg fgp fgn outp outn vt_n vt_p vf_n vf_p rst rstb vdd vss
 + ntail=4 ptail=6 wn=8 wp=16 linv=0.5 nfb=1 lfb=4
@@ -15,7 +16,7 @@
 * starving devices, unit fingers match the bias block's diodes
 xtailn vsn vt_n vss vss sky130_fd_pr__nfet_01v8 w={2*ntail} l=1 nf={ntail}
 + ad={0.29*2*ntail} as={0.29*2*ntail} pd={2*(2*ntail+0.58)} ps={2*(2*ntail+0.58)}
-xtailp vsp vt_p vdd vdd sky130_fd_pr__pfet_01v8 w={4*ptail} l=1 nf={ptail}
+xtailp vsp vt_p vdd vdd sky130_fd_pr__pfet_01v8 w={4*ptail} l=0.15 nf={ptail}
 + ad={0.29*4*ptail} as={0.29*4*ptail} pd={2*(4*ptail+0.58)} ps={2*(4*ptail+0.58)}
 
 * forward inverters, lvt and wide for weak inversion at code 0

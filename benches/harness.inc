@@ -1,0 +1,25 @@
+* lectune bench harness: supply, enable, reference, code and source
+
+* supply ramps from 0 V and en rises at 0.2 us; the DC values are the
+* settled ones, so a seeded .op sees the running circuit
+vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})
+ven en 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+iiref iref 0 dc 10u pwl(0 0 0.1u 10u)
+
+* code bits
+vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
+vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
+vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
+vcode3 code3 0 dc {vdd*floor(code/8)}
+
+* mixer output through 200 ohm; the tone is set by alter where a bench needs one
+vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0 1e6 0)
+vsrcn srcn 0 dc 0.9 ac -0.5 sin(0.9 0 1e6 0)
+rsrcp srcp inp 200
+rsrcn srcn inn 200
+
+xtop inp inn outp outn iref code0 code1 code2 code3 en ready vdd 0 lectune_top
+
+* next stage
+cloadp outp 0 300f
+cloadn outn 0 300f

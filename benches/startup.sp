@@ -1,0 +1,30 @@
+* lectune startup: every stage output against its final level after enable
+.param code=0
+.include $ROOT/spice/lectune_bandpass.spice
+.include $ROOT/spice/lectune_gain.spice
+.include $ROOT/spice/lectune_core.spice
+.include $ROOT/spice/lectune_top.spice
+.include $ROOT/benches/harness.inc
+
+.control
+set num_threads=1
+set stagenodes = ( xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n xtop.xcore.xbp2.fg3p xtop.xcore.xbp2.fg3n xtop.xcore.bp2p xtop.xcore.bp2n xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.corep xtop.coren outp outn )
+set wr_singlescale
+set wr_vecnames
+
+if $?seeded
+  * final levels from the seeded .op
+  op
+  wrdata final.dat $stagenodes
+else
+  * transient from power-up
+  save ready $stagenodes
+  tran 2n 6u
+  wrdata settle.dat ready $stagenodes
+  wrnodev snap.ic
+  shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
+  set seeded
+  source seeded.sp
+end
+.endc
+.end

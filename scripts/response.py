@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Whole-chain response at the typical corner for one code, as a PNG."""
+import argparse
+import glob
+import os
+import re
+import subprocess
+import sys
+
+FIGURE = re.compile(r"^(centre_mhz|peak_gain_db)\s*=\s*(\S+)", re.MULTILINE)
+
+
+def read_response(path):
+    with open(path) as handle:
+        header = handle.readline().split()
+        if len(header) != 2:
+            raise ValueError(f"{path}: expected two columns, got {header}")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != 2:
+                raise ValueError(f"{path}:{number}: garbled row")
+            rows.append((float(fields[0]), float(fields[1])))
+    if len(rows) < 10:
+        raise ValueError(f"{path}: too few points")
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--code", type=int, default=8)
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args(argv)
+    if not 0 <= args.code <= 15:
+        sys.stderr.write(f"response: code {args.code} is outside 0 to 15\n")
+        return 2
+
+    command = ["signoff", "sim", "signoff/lectune.toml", "ac", "--corner", "tt", "--at", f"code={args.code}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
+    if result.returncode != 0:
+        sys.stderr.write(result.stderr)
+        return 1
+
+    runs = glob.glob(f"build/signoff/lectune.sim.ac/spec/ac/tt_code_{args.code}/")
+    if len(runs) != 1:
+        sys.stderr.write("response: run folder not found\n")
+        return 1
+    run = runs[0]
+    with open(os.path.join(run, "run.log")) as handle:
+        figures = dict(FIGURE.findall(handle.read()))
+    if set(figures) != {"centre_mhz", "peak_gain_db"}:
+        sys.stderr.write("response: the ac run printed no centre or gain (see its run.log)\n")
+        return 1
+    rows = read_response(os.path.join(run, "response.dat"))
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    centre = float(figures["centre_mhz"])
+    peak = float(figures["peak_gain_db"])
+    out = args.out or f"build/response_code{args.code}.png"
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.semilogx([f / 1e6 for f, _ in rows], [g for _, g in rows])
+    axes.axvline(centre, linestyle=":", color="grey")
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title(f"lectune, tt, code {args.code}: centre {centre:.1f} MHz, peak {peak:.1f} dB")
+    axes.set_ylim(peak - 50, peak + 5)
+    axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    print(f"centre_mhz = {centre:.2f}")
+    print(f"peak_gain_db = {peak:.2f}")
+    print(f"plot: {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
