@@ -23,3 +23,20 @@ response: sequencer
 
 clean:
 	rm -rf build spec
+
+# one tuned cell from power-up with the real bias block
+cell-bench:
+	mkdir -p build/blocks
+	ngspice -b benches/blocks/cell_tb.sp > build/blocks/cell_tb.log 2>&1 || { tail -20 build/blocks/cell_tb.log; exit 1; }
+	grep -E '^[a-z_]+ += ' build/blocks/cell_tb.log
+
+# one bandpass stage loaded by its real next stage, both end codes
+bandpass-bench:
+	mkdir -p build/blocks
+	for code in 0 15; do \
+	  deck=build/blocks/bandpass_tb_code$$code.sp; \
+	  sed -e "s/^.param vdd=1.8 code=0/.param vdd=1.8 code=$$code/" \
+	      -e "s#benches/blocks/bandpass_tb.sp#$$deck#" benches/blocks/bandpass_tb.sp > $$deck; \
+	  ngspice -b $$deck > build/blocks/bandpass_tb_code$$code.log 2>&1 || exit 1; \
+	  echo "code $$code"; grep -E '^[a-z0-9_]+ += ' build/blocks/bandpass_tb_code$$code.log; \
+	done

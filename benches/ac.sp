@@ -19,11 +19,13 @@ if $?seeded
     let dev = abs(v($node) - tran1.tranend[k])
     if dev > worst
       let worst = dev
+      set worst_node = $node
     end
     let k = k + 1
   end
   let op_check_mv = worst*1000
   echo "op_check_mv = $&op_check_mv"
+  echo "note: the .op lies farthest from the transient at $worst_node"
   let rst1_v = v(xtop.rst1)
   let rst2_v = v(xtop.rst2)
   let rst3_v = v(xtop.rst3)
@@ -54,9 +56,9 @@ if $?seeded
     wrdata response.dat gain
   end
 else
-  * transient from power-up
+  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 2n 3u
+  tran 0.2n 3u
   let tranend = vector(30)
   let k = 0
   foreach node $stagenodes

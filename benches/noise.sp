@@ -19,11 +19,13 @@ if $?seeded
     let dev = abs(v($node) - tran1.tranend[k])
     if dev > worst
       let worst = dev
+      set worst_node = $node
     end
     let k = k + 1
   end
   let op_check_mv = worst*1000
   echo "op_check_mv = $&op_check_mv"
+  echo "note: the .op lies farthest from the transient at $worst_node"
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
   else
@@ -40,9 +42,9 @@ if $?seeded
     echo "input_nv_rthz = $&input_nv_rthz"
   end
 else
-  * transient from power-up
+  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 2n 3u
+  tran 0.2n 3u
   let tranend = vector(30)
   let k = 0
   foreach node $stagenodes

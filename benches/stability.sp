@@ -19,7 +19,7 @@ vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 vin in 0 dc 0.9
 
 * tuned loop, A1 or A3: two units in, one unit of feedback, four units of load
-xt fgtp fgtn otp otn vtn vtp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=8 wn=6 wp=16 linv=0.5 nfb=1 lfb=8
+xt fgtp fgtn otp otn vtn vtp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
 ctinp in fgtp 68.9f
 ctinn in fgtn 68.9f
 vprobetp ytp otp dc 0 ac 1
@@ -32,7 +32,7 @@ ctlp otp 0 137.8f
 ctln otn 0 137.8f
 
 * wideband loop, A2: C3 and C2 in, one unit of feedback, A3's input as load
-xw fgwp fgwn owp own vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=36 wn=6 wp=16 linv=0.5 nfb=4 lfb=4
+xw fgwp fgwn owp own vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=6 wp=16 linv=0.5 nfb=4 lfb=2
 cwinp in fgwp 107.6f
 cwinn in fgwn 107.6f
 vprobewp ywp owp dc 0 ac 1
@@ -45,7 +45,7 @@ cwlp owp 0 68.9f
 cwln own 0 68.9f
 
 * gain stage loop: four units in, one unit of feedback, the buffer as load
-xg fggp fggn ogp ogn vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=36 wn=4 wp=8 linv=0.5 nfb=9 lfb=4
+xg fggp fggn ogp ogn vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=4 wp=8 linv=0.5 nfb=10 lfb=2
 cginp in fggp 137.8f
 cginn in fggn 137.8f
 vprobegp ygp ogp dc 0 ac 1
@@ -71,11 +71,13 @@ if $?seeded
     let dev = abs(v($node) - tran1.tranend[k])
     if dev > worst
       let worst = dev
+      set worst_node = $node
     end
     let k = k + 1
   end
   let op_check_mv = worst*1000
   echo "op_check_mv = $&op_check_mv"
+  echo "note: the .op lies farthest from the transient at $worst_node"
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no loop figure"
   else

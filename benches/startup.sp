@@ -17,9 +17,9 @@ if $?seeded
   op
   wrdata final.dat $stagenodes
 else
-  * transient from power-up
+  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
   save ready $stagenodes
-  tran 2n 6u
+  tran 0.2n 6u
   wrdata settle.dat ready $stagenodes
   wrnodev snap.ic
   shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp

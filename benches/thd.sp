@@ -19,11 +19,13 @@ if $?seeded
     let dev = abs(v($node) - tran1.tranend[k])
     if dev > worst
       let worst = dev
+      set worst_node = $node
     end
     let k = k + 1
   end
   let op_check_mv = worst*1000
   echo "op_check_mv = $&op_check_mv"
+  echo "note: the .op lies farthest from the transient at $worst_node"
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
   else
@@ -38,7 +40,7 @@ if $?seeded
     let minus_half = -half
     let period = 1/centre_hz
     let tstop = 2.5e-6 + 25*period
-    let tmax = period/60
+    let tmax = 0.2e-9
     echo "tone_mhz = $&centre_mhz"
     alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 2.5e-6 ]
     alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 2.5e-6 ]
@@ -57,9 +59,9 @@ if $?seeded
     echo "buffer_headroom_mv = $&buffer_headroom_mv"
   end
 else
-  * transient from power-up
+  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 2n 3u
+  tran 0.2n 3u
   let tranend = vector(30)
   let k = 0
   foreach node $stagenodes

@@ -10,7 +10,7 @@
 
 * A1, tuned low-pass
 xa1 fg1p fg1n a1p a1n vt_n vt_p vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=5 ptail=8 wn=6 wp=16 linv=0.5 nfb=1 lfb=8
++ ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
 xc1pa inp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1pb inp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1na inn fg1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -28,7 +28,7 @@ xdum1nc a1n vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * A2, wideband high-pass sum
 xa2 fg2p fg2n a2p a2n vw_n vw_p vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=24 ptail=36 wn=6 wp=16 linv=0.5 nfb=4 lfb=4
++ ntail=24 ptail=12 wn=6 wp=16 linv=0.5 nfb=4 lfb=2
 xc3pa inp fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3pb inp fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3na inn fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -41,7 +41,7 @@ xcf2n a2n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * A3, tuned low-pass
 xa3 fg3p fg3n outp outn vt_n vt_p vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=5 ptail=8 wn=6 wp=16 linv=0.5 nfb=1 lfb=8
++ ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
 xc4pa a2p fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4pb a2p fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4na a2n fg3n sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -13,11 +13,12 @@ xfolp vss inp outp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4
 xfoln vss inn outn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4
 + ad=11.6 as=11.6 pd=46 ps=46
 
-* sources, 18 units of the 2.5 uA wideband line give 45 uA
-xsrcp outp vw_p vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18
-+ ad=20.9 as=20.9 pd=146 ps=146
-xsrcn outn vw_p vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=1 nf=18
-+ ad=20.9 as=20.9 pd=146 ps=146
+* sources on the wideband line at half length, about 30 uA each, so their
+* gates load vw_p with a sixth of what matched L = 1 um units would
+xsrcp outp vw_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6
++ ad=7 as=7 pd=50 ps=50
+xsrcn outn vw_p vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=6
++ ad=7 as=7 pd=50 ps=50
 
 * estimated wire loads to the pads
 cwire_outp outp vss 10f

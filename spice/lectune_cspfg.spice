@@ -11,7 +11,7 @@
 * shared P line.
 
 .subckt lectune_cspfg fgp fgn outp outn vt_n vt_p vf_n vf_p rst rstb vdd vss
-+ ntail=4 ptail=6 wn=8 wp=16 linv=0.5 nfb=1 lfb=4
++ ntail=4 ptail=6 wn=8 wp=16 linv=0.5 nfb=1 lfb=2
 
 * starving devices, unit fingers match the bias block's diodes
 xtailn vsn vt_n vss vss sky130_fd_pr__nfet_01v8 w={2*ntail} l=1 nf={ntail}
@@ -45,17 +45,20 @@ cwire_vsp vsp vdd 2f
 * floating gate at the output's level and each conducts I_f there. The
 * follower drains are starved at 2 I_f, which caps the slewing current.
 
-.subckt lectune_cspfg_feedback fg out vf_n vf_p rst rstb vdd vss nfb=1 lfb=4
+.subckt lectune_cspfg_feedback fg out vf_n vf_p rst rstb vdd vss nfb=1 lfb=2
 
 * level shifters, lvt for headroom at 1.62 V
 xshiftn gn gn out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshiftp gp gp out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrcn gn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={nfb} l={lfb}
-+ ad={0.29*nfb} as={0.29*nfb} pd={2*(nfb+0.29)} ps={2*(nfb+0.29)}
-xsinkp gp vf_n vss vss sky130_fd_pr__nfet_01v8 w={nfb} l={lfb}
-+ ad={0.29*nfb} as={0.29*nfb} pd={2*(nfb+0.29)} ps={2*(nfb+0.29)}
+* I_f sources are narrow and short, so the shared vf lines carry little gate
+* capacitance and settle with the bias block. At W = 0.42 um and L = 2 um a
+* device carries about 1.7 nA from lines made for 2 nA in W = 1 um, L = 4 um.
+xsrcn gn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*nfb} l={lfb}
++ ad={0.12*nfb} as={0.12*nfb} pd={2*(0.42*nfb+0.29)} ps={2*(0.42*nfb+0.29)}
+xsinkp gp vf_n vss vss sky130_fd_pr__nfet_01v8 w={0.42*nfb} l={lfb}
++ ad={0.12*nfb} as={0.12*nfb} pd={2*(0.42*nfb+0.29)} ps={2*(0.42*nfb+0.29)}
 
 * followers onto the floating gate, matched to the shifters
 xfoln dn gn fg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
@@ -64,10 +67,10 @@ xfolp dp gp fg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * follower starving, twice the shifter current caps the slewing current
-xcapn dn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={2*nfb} l={lfb}
-+ ad={0.58*nfb} as={0.58*nfb} pd={2*(2*nfb+0.29)} ps={2*(2*nfb+0.29)}
-xcapp dp vf_n vss vss sky130_fd_pr__nfet_01v8 w={2*nfb} l={lfb}
-+ ad={0.58*nfb} as={0.58*nfb} pd={2*(2*nfb+0.29)} ps={2*(2*nfb+0.29)}
+xcapn dn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*nfb} l={lfb}
++ ad={0.24*nfb} as={0.24*nfb} pd={2*(0.84*nfb+0.29)} ps={2*(0.84*nfb+0.29)}
+xcapp dp vf_n vss vss sky130_fd_pr__nfet_01v8 w={0.84*nfb} l={lfb}
++ ad={0.24*nfb} as={0.24*nfb} pd={2*(0.84*nfb+0.29)} ps={2*(0.84*nfb+0.29)}
 
 * reset gate, minimum size to keep charge injection near 0.3 fC
 xresetn fg rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

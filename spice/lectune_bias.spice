@@ -1,0 +1,331 @@
+* lectune bias block: reference mirror, tuning DAC, bias lines, start-up clock
+
+.subckt lectune_bias iref code0 code1 code2 code3 bias_en clk_en vtn vtp vwn vwp vfn vfp vbn clk bias_ok vdd vss
+
+* enable
+Xenb_p enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xenb_n enb bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xen_p en enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xen_n en enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+
+* reference input
+Xin_sw iref en vpref vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA, under 50 mV drop
+Xin_gnd iref enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks the pin, no load
+Xref_off vpref en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Cref_wire vpref vdd 5f $ estimated wire load
+* Decap to vdd holds vpref on the supply during a ramp, so no copy conducts before
+* iref exists and bias_ok cannot glitch.
+Xref_dec vdd vpref sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+
+* reference diode, 20 mirror units for 10 uA
+* The mirror unit (pfet W=1 L=1, 0.5 uA at vpref) is one DAC step. Units are repeated
+* instances because the kit's model puts a multi-finger device of the same total width
+* 30% away from the same number of single units.
+Xref1 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref2 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref3 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref4 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref5 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref6 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref7 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref8 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref9 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref10 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref11 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref12 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref13 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref14 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref15 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref16 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref17 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref18 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref19 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xref20 vpref vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+
+* start boost detector
+* While the vtn unit carries less than about 0.25 uA, every DAC leg is switched into vtn,
+* so the line slews at 8.5 uA whatever the code. It ends below the code-0 level (1 uA).
+Xy_p y vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.25 uA threshold
+Xy_n y vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vtn unit, compared
+Xy_off y enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks y, no load
+
+* leg gates, active low: gb = not (code or boost)
+Xgb0_pa gb0m code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb0_pb gb0 y gb0m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb0_na gb0 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb0_nb gb0 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb1_pa gb1m code1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb1_pb gb1 y gb1m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb1_na gb1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb1_nb gb1 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb2_pa gb2m code2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb2_pb gb2 y gb2m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb2_na gb2 code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb2_nb gb2 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb3_pa gb3m code3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb3_pb gb3 y gb3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nor, stacked
+Xgb3_na gb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xgb3_nb gb3 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+
+* tuning DAC, I_u (2 + code) into vtn
+Xdf1 vtn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
+Xdf2 vtn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
+Xd0a d0 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 0
+Xd1a d1 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
+Xd1b d1 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
+Xd2a d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2b d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2c d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2d d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd3a d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3b d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3c d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3d d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3e d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3f d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3g d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3h d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+
+* leg switches
+* PMOS on their own wells, because vtn reaches 0.81 V at ss_cold and an NMOS switch there
+* has almost no overdrive. Low-threshold PMOS leaks microamps when off at ff_hot.
+Xs0 vtn gb0 d0 d0 sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA leg
+Xs1 vtn gb1 d1 d1 sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA leg
+Xs2 vtn gb2 d2 d2 sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 uA leg
+Xs3 vtn gb3 d3 d3 sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 uA leg
+
+* vtn line
+Xtn vtn vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xtn_off vtn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xtn_dec vtn vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF
+Ctn_wire vtn vss 5f $ estimated wire load
+
+* vtp line
+Xtp_copy vtp vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit, copies I_tune
+Xtp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ line unit
+Xtp_off vtp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Xtp_dec vdd vtp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+Ctp_wire vtp vdd 5f $ estimated wire load
+
+* vtp slew boost
+* While the vtp unit carries less than about 0.6 I_tune, four more copies of I_tune pull
+* vtp down. It speeds the start and every upward code step.
+Xz_p z vtp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of the vtp unit
+Xz_na z vtn zm vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two in series, about I_tune/54
+Xz_nb zm vtn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two in series, about I_tune/54
+Xz_off z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks z, no load
+Xzb_p zb z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xzb_n zb z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xtb_sw vtp zb tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 4 I_tune
+Xtb1 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xtb2 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xtb3 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xtb4 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+
+* vwn line, 2.5 uA
+Xw1 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xw2 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xw3 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xw4 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xw5 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xwn vwn vwn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xwn_off vwn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xwn_dec vwn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+Cwn_wire vwn vss 5f $ estimated wire load
+
+* vwp line
+Xwp_copy vwp vwn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit, copies 2.5 uA
+Xwp vwp vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ line unit
+Xwp_off vwp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Xwp_dec vdd vwp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF
+Cwp_wire vwp vdd 5f $ estimated wire load
+
+* vbn line, 2.5 uA
+Xb1 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xb2 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xb3 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xb4 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xb5 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
+Xbn_off vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xbn_dec vbn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
+Cbn_wire vbn vss 5f $ estimated wire load
+
+* 20 nA for vfn: unit ladder
+* A ladder of units divides like one composite device, so the output is 1/25 of a unit
+* (2 to 6% high in the models) while every inner node carries 0.1 uA or more. A 25-unit
+* series stack gives the same ratio but takes over 1 us to charge its inner nodes.
+Xla la vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, ladder top
+Xla_d1 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d2 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d3 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d4 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d5 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d6 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d7 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d8 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xla_d9 vnd vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 9 to vnd
+Xlb1 lb vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 5 onward
+Xlb2 lb vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 5 onward
+Xlb3 lb vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 5 onward
+Xlb4 lb vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 5 onward
+Xlb5 lb vpref la vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 5 onward
+Xlb_d1 vnd vpref lb vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 4 to vnd
+Xlb_d2 vnd vpref lb vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 4 to vnd
+Xlb_d3 vnd vpref lb vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 4 to vnd
+Xlb_d4 vnd vpref lb vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 4 to vnd
+Xlo dfn vpref lb vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 1 out
+
+* 20 nA for vfp: the ladder's other 0.44 uA divided by 22 on the NMOS side
+Xnd1 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, diode
+Xnd2 vnd vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, diode
+Xna na vnd vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, ladder top
+Xna_d vfp vnd na vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, to vfp
+Xnb nb vnd na vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, onward
+Xnb_d1 vfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, to vfp
+Xnb_d2 vfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, to vfp
+Xno dfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, 1 out
+
+* vfn reference bank
+* The bank's gate is driven by a follower, so the line settles at the follower's speed
+* rather than at 2 nA per device. Its drain node dfn integrates the current error.
+Xfn1 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn2 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn3 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn4 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn5 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn6 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn7 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn8 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn9 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfn10 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xdfn_off dfn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+* The bank's gate-to-drain charge feeds dfn about 22 fF worth of positive feedback, so dfn
+* carries 40 fF or the loop turns into a relaxation oscillator. Half of it goes to vwn, which
+* lifts dfn to about 40% of vwn as the lines come up. Without that kick dfn has to climb
+* 0.3 V on 20 nA at the fast corners and vfn settles in 0.7 to 0.8 us.
+Xdfn_cc dfn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, loop stability
+Xdfn_kick dfn vwn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, start kick
+
+* vfn follower
+* Wide low-threshold device on its own well. At ss_cold its Vsg is 0.46 V and leaves the
+* bank only 0.05 V of drain voltage, which reads as +19% on the vfn current there.
+Xfn_f vss dfn vfn vfn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ least Vsg at 2 uA
+Xfn_b vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b2 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b3 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b4 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_off vfn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xfn_dec vfn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, kept small for the follower
+Cfn_wire vfn vss 5f $ estimated wire load
+
+* vfp reference bank
+Xfp1 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp2 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp3 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp4 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp5 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp6 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp7 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp8 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp9 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xfp10 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
+Xdfp_off dfp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Xdfp_cc vdd dfp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, loop stability
+
+* vfp follower
+Xfp_f vdd dfp vfp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ keeps 0.2 V on the bank
+Xfp_b vfp vbn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.88 ps=3.88 $ about 1 uA bias
+Xfp_off vfp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Xfp_dec vdd vfp sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, kept small for the follower
+Cfp_wire vfp vdd 5f $ estimated wire load
+
+* reference detector
+* Two mirror units against a sink from vwn of about a sixth of their current. Without iref
+* the copy and the sink are both off, and the keeper and the capacitor hold kok low, also
+* through a supply ramp.
+Xok_c1 kok vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xok_c2 kok vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xok_sink kok vwn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ about 0.16 uA
+Xok_keep kok vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ leakage keeper
+Xok_off kok enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xok_c kok vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against ramp coupling
+Xkb_p kokb kok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xkb_n kokb kok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+
+* bias_ok = kok and en
+Xok_pa okm kokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
+Xok_pb bias_ok enb okm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
+Xok_na bias_ok kokb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
+Xok_nb bias_ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
+
+* clock enable, run = clk_en and en
+Xrunb_pa runb clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand
+Xrunb_pb runb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand
+Xrunb_na runb clk_en runm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand, stacked
+Xrunb_nb runm en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand, stacked
+Xrun_p run runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xrun_n run runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+
+* ring starving bias, on only while run
+Xrg_u1 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_u2 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_u3 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_sw urg run vrn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.5 uA switch
+Xrn vrn vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode, 1.5 uA
+Xrn_off vrn runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Xrp_copy vrp vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode copy
+Xrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring diode, 1.5 uA
+Xrp_off vrp run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+
+* ring stage 1, nand with run
+Xr1_ps r1p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr1_pi x1 x5 r1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr1_pr x1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x1 high when stopped
+Xr1_ni x1 x5 r1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr1_nr r1m run r1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stops the ring
+Xr1_ns r1n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr1_c x1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+
+* ring stage 2
+Xr2_ps r2p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr2_pi x2 x1 r2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr2_ni x2 x1 r2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr2_ns r2n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr2_c x2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr2_rst x2 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x2 low when stopped
+
+* ring stage 3
+Xr3_ps r3p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr3_pi x3 x2 r3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr3_ni x3 x2 r3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr3_ns r3n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr3_c x3 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr3_rst x3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x3 high when stopped
+
+* ring stage 4
+Xr4_ps r4p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr4_pi x4 x3 r4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr4_ni x4 x3 r4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr4_ns r4n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr4_c x4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr4_rst x4 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x4 low when stopped
+
+* ring stage 5
+Xr5_ps r5p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr5_pi x5 x4 r5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr5_ni x5 x4 r5n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
+Xr5_ns r5n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr5_c x5 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr5_rst x5 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x5 high when stopped
+
+* clock output, clk = x5 and run
+Xx5b_p x5b x5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xx5b_n x5b x5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xck_pa ckm x5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ logic nor, drives the wire
+Xck_pb clk runb ckm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ logic nor, drives the wire
+Xck_na clk x5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xck_nb clk runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Cclk_wire clk vss 5f $ estimated wire load
+
+.ends lectune_bias

@@ -1,0 +1,57 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import seed_op  # noqa: E402
+
+SCRIPT = ROOT / "scripts" / "seed_op.py"
+SNAPSHOT = """* Intermediate Transient Solution
+* Recorded at simulation time: 3e-06
+.ic v(xtop.xcore.a1p) = 0.71
+.ic v(ready) = 1.8
+.ic v(xtop.xseq.a_27_47_h) = -1.2e-05
+"""
+
+
+def test_nodesets_keep_names_and_values():
+    seeds = seed_op.nodesets(SNAPSHOT)
+    assert seeds == [
+        ".nodeset v(xtop.xcore.a1p)=0.71",
+        ".nodeset v(ready)=1.8",
+        ".nodeset v(xtop.xseq.a_27_47_h)=-1.2e-05",
+    ]
+
+
+def test_seeds_follow_the_title():
+    deck = "* title\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    out = seed_op.seeded_deck(deck, [".nodeset v(a)=1"]).splitlines()
+    assert out[0] == "* title"
+    assert out[1] == ".nodeset v(a)=1"
+    assert out[2] == "r1 a 0 1k"
+
+
+@pytest.mark.parametrize("snapshot", ["", "* only comments\n", ".ic v(a) = one\n", ".ic a = 1\n"])
+def test_garbled_snapshot_fails(snapshot):
+    with pytest.raises(ValueError):
+        seed_op.nodesets(snapshot)
+
+
+def test_cli_missing_input_fails(tmp_path):
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.end\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.ic"), str(deck), str(tmp_path / "o.sp")])
+    assert result.returncode != 0
+    assert not (tmp_path / "o.sp").exists()
+
+
+def test_cli_deck_without_end_fails(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(".ic v(a) = 1\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\nr1 a 0 1k\n")
+    result = subprocess.run([sys.executable, str(SCRIPT), str(snap), str(deck), str(tmp_path / "o.sp")])
+    assert result.returncode != 0
