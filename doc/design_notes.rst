@@ -119,6 +119,60 @@ Cause
 
 Fix
    The PMOS tails are short devices (L = 0.15 um), which cuts their gate
-   load by nearly seven, and they still sit in triode. The bias block holds
-   bias_ok low until its lines have settled, so the first release waits for
-   the lines.
+   load by nearly seven, and they still sit in triode. They then took their
+   gate from en_n rather than from vt_p and vw_p, since the NMOS tails set
+   every current. The wideband lines still came late (next note).
+
+Release before the wideband lines settled
+-----------------------------------------
+
+Symptom
+   In the function bench at tt, code 0, the seeded .op lay 348 mV from the
+   transient's end at 3 us (326 mV at code 15), worst at BP2's A1 output.
+   A dump of the whole chain showed BP1's A2 output falling by 0.19 V after
+   rst1 opened at 0.45 us, BP1's output kicked to 1.25 V, and BP2's A1
+   output driven to 1.5 V once rst2 opened, recovering at about 40 mV/us.
+
+Cause
+   vw_n feeds the tails of both A2 cells and the gain stage, about 0.7 pF of
+   gate, and 2.5 uA took until 0.6 us to charge it; vw_p followed at 0.7 us.
+   bias_ok only detected the reference current, so rst1 opened while A2's
+   trip point was still falling. Every later stage then saw its input move
+   after its own release, amplified by its capacitor ratio.
+
+Fix
+   vw_n has a start boost like vt_n's (about 6 uA more while its unit carries
+   under 2 uA), and bias_ok also waits for a detector that trips once the
+   vw_p copy carries 80% of its current. In the same dump the lines settle
+   by 0.6 us and rst1 opens at 0.75 us with every stage flat; the next note
+   holds what remained.
+
+Release steps from the feedback pair's balance offset
+-----------------------------------------------------
+
+Symptom
+   With the lines settled before release, the seeded .op still lay 8.1 mV
+   (code 0) and 6.2 mV (code 15) from the transient at 3 us, worst at the
+   gain stage's output (function bench, tt). In the dump A2's output settled
+   53 mV and the gain stage's 70 mV above their floating gates, while A1's
+   sat 22 mV above; each release stepped the output by that offset and the
+   chain of high-pass corners rang it out slowly.
+
+Cause
+   The feedback pair's current sources were single devices nfb times the
+   bank unit's 0.42 um width. In the kit's models a 1.68 um device carries
+   2.9 times a 0.42 um one, not 4 (ngspice op at tt, 0.45 V gate), and the
+   NMOS and PMOS sides differ, so I_fn and I_fp parted in the wider cells
+   (nfb 4 and 10) and the pair balanced away from the output. Widening the
+   shifters and followers to nfb um instead made it worse: A2 100 mV, gain
+   stage 0.58 V at 1.2 us (dump of the whole chain, tt, code 0).
+
+Fix
+   Every device of the pair is nfb copies (m) of one unit, so every cell's
+   pair is a multiple of the same unit pair and balances alike: all outputs
+   now settle within 3 mV of their floating gates. The bias bank shares its
+   20 nA over four units instead of ten, so I_f is about 5 nA and f_L
+   0.47 MHz (one-cell bench, tt, code 0), inside the plan's 0.2 to 0.6 MHz.
+   The function bench at tt then checks its .op within 0.002 mV at both
+   codes and prints 16.7 dB at code 0 and 11.8 dB at code 15.
+

@@ -133,6 +133,18 @@ Xwn_off vwn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 Xwn_dec vwn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
 Cwn_wire vwn vss 5f $ estimated wire load
 
+* vwn start boost
+* The wideband tails of A2 and the gain stage put about 0.7 pF of gate on vwn, which
+* 2.5 uA took 0.35 us to charge. While the vwn unit carries less than about 2 uA,
+* twelve more mirror units' worth (about 6 uA) flows into the line.
+Xyw_p yw vpref vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 2 uA threshold
+Xyw_n yw vwn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vwn unit, compared
+Xyw_off yw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks yw, no load
+Xywb_p ywb yw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xywb_n ywb yw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xwb_src wb vpref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 uA boost
+Xwb_sw vwn ywb wb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
+
 * vwp line
 Xwp_copy vwp vwn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit, copies 2.5 uA
 Xwp vwp vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ line unit
@@ -187,21 +199,19 @@ Xnb_d2 vfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 Xno dfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, 1 out
 
 * vfn reference bank
+* Four units share the ladder's 20 nA, so each cell unit copies I_f of about 5 nA and the
+* tuned cells' lower corner sits near 0.47 MHz at tt (one-cell bench). At 2 nA (ten units)
+* f_L was 0.2 MHz and the whole chain still drifted by 8 mV at 3 us.
 * The bank's gate is driven by a follower, so the line settles at the follower's speed
-* rather than at 2 nA per device. Its drain node dfn integrates the current error.
+* rather than at 5 nA per device. Its drain node dfn integrates the current error.
 Xfn1 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfn2 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfn3 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfn4 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn5 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn6 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn7 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn8 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn9 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfn10 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xdfn_off dfn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
-* The bank's gate-to-drain charge feeds dfn about 22 fF worth of positive feedback, so dfn
-* carries 40 fF or the loop turns into a relaxation oscillator. Half of it goes to vwn, which
+* The bank's gate-to-drain charge feeds dfn positive feedback, about 22 fF worth with ten
+* units and so about 9 fF with four. dfn carries 40 fF, because with less than the
+* feedback's worth the loop turns into a relaxation oscillator. Half of it goes to vwn, which
 * lifts dfn to about 40% of vwn as the lines come up. Without that kick dfn has to climb
 * 0.3 V on 20 nA at the fast corners and vfn settles in 0.7 to 0.8 us.
 Xdfn_cc dfn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, loop stability
@@ -219,17 +229,11 @@ Xfn_off vfn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 Xfn_dec vfn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, kept small for the follower
 Cfn_wire vfn vss 5f $ estimated wire load
 
-* vfp reference bank
+* vfp reference bank, four units as for vfn
 Xfp1 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfp2 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfp3 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xfp4 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp5 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp6 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp7 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp8 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp9 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
-Xfp10 dfp vfp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry
 Xdfp_off dfp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
 Xdfp_cc vdd dfp sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, loop stability
 
@@ -253,9 +257,22 @@ Xok_c kok vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against ramp coupling
 Xkb_p kokb kok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 Xkb_n kokb kok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
 
-* bias_ok = kok and en
+* wideband line detector
+* The vwp unit's copy against about 2 uA from vbn: wok rises once vwp, and so vwn before
+* it, carries 80% of its current. The stage trip points hang on these lines, so no reset
+* may open before they settle.
+Xwk_p qw vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vwp unit, compared
+Xwk_n qw vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA threshold
+Xwk_off qw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks qw low
+Xwk_c qw vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against ramp coupling
+Xwkb_p wokb qw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xwkb_n wokb qw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+
+* bias_ok = kok and wok and en
 Xok_pa okm kokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
-Xok_pb bias_ok enb okm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
+Xok_pb okm2 enb okm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
+Xok_pc bias_ok wokb okm2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
+Xok_nc bias_ok wokb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 Xok_na bias_ok kokb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 Xok_nb bias_ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 

@@ -48,29 +48,32 @@ cwire_vsp vsp vdd 2f
 .subckt lectune_cspfg_feedback fg out vf_n vf_p rst rstb vdd vss nfb=1 lfb=2
 
 * level shifters, lvt for headroom at 1.62 V
-xshiftn gn gn out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+xshiftn gn gn out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={nfb}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshiftp gp gp out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xshiftp gp gp out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m={nfb}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 * I_f sources are narrow and short, so the shared vf lines carry little gate
-* capacitance and settle with the bias block. At W = 0.42 um and L = 2 um a
-* device carries about 1.7 nA from lines made for 2 nA in W = 1 um, L = 4 um.
-xsrcn gn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={0.42*nfb} l={lfb}
-+ ad={0.12*nfb} as={0.12*nfb} pd={2*(0.42*nfb+0.29)} ps={2*(0.42*nfb+0.29)}
-xsinkp gp vf_n vss vss sky130_fd_pr__nfet_01v8 w={0.42*nfb} l={lfb}
-+ ad={0.12*nfb} as={0.12*nfb} pd={2*(0.42*nfb+0.29)} ps={2*(0.42*nfb+0.29)}
+* capacitance and settle with the bias block. Each is nfb copies (m) of the
+* bias bank's W = 0.42 um, L = 2 um unit: a single device nfb times as wide
+* carries 30% less than nfb units at this width, and the NMOS and PMOS sides
+* differ, which moved the pair's balance by tens of mV in the wider cells.
+xsrcn gn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lfb} m={nfb}
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsinkp gp vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lfb} m={nfb}
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* followers onto the floating gate, matched to the shifters
-xfoln dn gn fg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1
+* followers onto the floating gate, matched to the shifters; every device of
+* the pair is nfb copies of one unit, so all cells balance alike
+xfoln dn gn fg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={nfb}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfolp dp gp fg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xfolp dp gp fg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m={nfb}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* follower starving, twice the shifter current caps the slewing current
-xcapn dn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w={0.84*nfb} l={lfb}
-+ ad={0.24*nfb} as={0.24*nfb} pd={2*(0.84*nfb+0.29)} ps={2*(0.84*nfb+0.29)}
-xcapp dp vf_n vss vss sky130_fd_pr__nfet_01v8 w={0.84*nfb} l={lfb}
-+ ad={0.24*nfb} as={0.24*nfb} pd={2*(0.84*nfb+0.29)} ps={2*(0.84*nfb+0.29)}
+* follower starving, 2 nfb units: twice the shifter current caps the slewing current
+xcapn dn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lfb} m={2*nfb}
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcapp dp vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lfb} m={2*nfb}
++ ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset gate, minimum size to keep charge injection near 0.3 fC
 xresetn fg rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
