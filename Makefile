@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all test signoff response cell-bench bandpass-bench noise-contrib clean
+.PHONY: all deps test signoff response cell-bench bandpass-bench noise-contrib clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -11,14 +11,18 @@ include mk/gmid.mk
 
 all: sequencer gmid
 
-test: sequencer
+# the Python packages that the scripts and tests import
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: deps sequencer
 	$(PYTHON) -m pytest -q tests
 
 signoff: sequencer
 	signoff run signoff/lectune.toml
 
 # whole chain at the typical corner and one code, as a PNG
-response: sequencer
+response: deps sequencer
 	$(PYTHON) scripts/response.py --code $(CODE)
 
 clean:
@@ -40,3 +44,9 @@ bandpass-bench:
 	  ngspice -b $$deck > build/blocks/bandpass_tb_code$$code.log 2>&1 || exit 1; \
 	  echo "code $$code"; grep -E '^[a-z0-9_]+ += ' build/blocks/bandpass_tb_code$$code.log; \
 	done
+
+# BP1's devices' noise at the centre, referred to the input, ss_hot, code 0
+noise-contrib: sequencer
+	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0
+	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0/noise_contrib.raw \
+	  --prefix xtop.xcore.xbp1.

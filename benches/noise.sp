@@ -38,8 +38,12 @@ if $?seeded
     * the noise of both 200 ohm sources is in; vsrcp alone sees the differential gain
     noise v(outp,outn) vsrcp lin 1 $&centre_hz $&centre_hz
     setplot noise1
-    let input_nv_rthz = inoise_spectrum[0]*1e9
+    * one frequency point, so the spectrum is a scalar
+    let input_nv_rthz = inoise_spectrum*1e9
     echo "input_nv_rthz = $&input_nv_rthz"
+    * every device's output noise at the centre, for scripts/noise_contrib.py
+    set filetype=ascii
+    write noise_contrib.raw
   end
 else
   * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved

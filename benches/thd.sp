@@ -42,10 +42,14 @@ if $?seeded
     let tstop = 2.5e-6 + 25*period
     let tmax = 0.2e-9
     echo "tone_mhz = $&centre_mhz"
+    * the crest window, kept as variables because tran starts a plot of its own
+    let tstart = tstop - 20*period
+    set crest_from = $&tstart
+    set crest_to = $&tstop
     alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 2.5e-6 ]
     alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 2.5e-6 ]
     * whole circuit again from power-up, sequencer acting, tone from 2.5 us
-    save srcp srcn outp outn ready
+    save srcp srcn outp outn ready vdd
     tran $&tmax $&tstop 0 $&tmax uic
     let vin = v(srcp)-v(srcn)
     let vout = v(outp)-v(outn)
@@ -53,8 +57,7 @@ if $?seeded
     set wr_vecnames
     wrdata tone.dat vin vout
     * buffer source headroom at the crest of the output
-    let tstart = tstop - 20*period
-    meas tran crest max v(outp) from=$&tstart to=$&tstop
+    meas tran crest max v(outp) from=$crest_from to=$crest_to
     let buffer_headroom_mv = (v(vdd)[length(time)-1] - crest)*1000
     echo "buffer_headroom_mv = $&buffer_headroom_mv"
   end

@@ -176,3 +176,53 @@ Fix
    The function bench at tt then checks its .op within 0.002 mV at both
    codes and prints 16.7 dB at code 0 and 11.8 dB at code 15.
 
+
+Ring oscillator left at its mid-rail balance
+--------------------------------------------
+
+Symptom
+   In two of the six mismatch samples of the ac bench at tt (seeds 2 and 3),
+   every reset was still asserted at 3 us and the chain's peak gain read
+   -45 dB. The seeded .op held the ring's five nodes between 0.77 and 0.92 V
+   with run high and the clock stuck high.
+
+Cause
+   The ring was released with en, while its starving current still waited
+   for the reference. With no current its nodes drifted together towards the
+   ring's mid-rail balance, and a transient has no noise to push it off an
+   unstable balance once the current came up.
+
+Fix
+   run = clk_en and bias_ok, so the ring starts from its held state with its
+   full current. Its current doubled to 3 uA, which brings the period to
+   about 22 ns, and the wideband-line detector trips at half its current
+   instead of 80%, since mismatch had delayed it. In the dump of the whole
+   chain at tt, code 0, bias_ok rises 0.38 us after en and ready 0.57 us
+   after en, against 0.79 us before (start-up bench, tt) and the 0.8 us of
+   the plan.
+
+Feedback shifter without headroom at ss_cold
+--------------------------------------------
+
+Symptom
+   At ss_cold the seeded .op lay 78 mV (code 0) and 88 mV (code 15) from the
+   transient at 3 us, and the start-up bench's outputs were still drifting
+   at 6 us (whole signoff run, ac and startup benches). In the one-cell
+   bench at ss, -40 C, 1.62 V the pair balanced with the floating gate
+   115 mV above the output and the lower corner fell below 10 kHz.
+
+Cause
+   The cell's output sits at its trip point, one regular-Vt PMOS Vsg below
+   the supply: 0.50 V at ss_cold. The PMOS level shifter hangs one lvt Vsg
+   (0.49 V at 5 nA there) below the output, so the sink on vf_n had no
+   drain voltage left: the shifter's gate read 18 uV at the end of the run.
+   The P half of the pair carries nothing, and the N half alone pulls the
+   floating gate up. Shifters of W = 10 um, L = 0.35 um left 65 mV and
+   pushed f_L at tt to 1.7 MHz, above the plan's 0.6 MHz (same bench).
+
+Fix
+   None yet: the output's level and the shifter's drop both follow the
+   PMOS threshold, so the cell needs a new bias point (a lower-Vsg shifter,
+   or the trip point raised at the slow corner without raising it at
+   ff_hot, where the NMOS shifter's source has 0.58 V to spare). The rows at
+   ss_cold stand in signoff/pending with this reason.

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Settling of every stage output after enable, from settle.dat and final.dat (wrdata after the op)."""
+"""Settling of every stage output after enable, from settle.dat and final.dat (wrdata after the op).
+
+With --runs A,B it reads settle_A.dat and final_A.dat, then B's, and reports the worst run.
+"""
 
 import argparse
 import math
@@ -157,6 +160,9 @@ def main(argv=None):
     parser.add_argument("--ready-by-us", type=float, default=0.8)
     parser.add_argument("--last-tolerance-mv", type=float, default=5.0)
     parser.add_argument("--vdd", default=None, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--runs", default="",
+                        help="comma-separated run names: settle_NAME.dat and final_NAME.dat for "
+                             "each, the worst of them reported (default: settle.dat and final.dat)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -178,26 +184,43 @@ def main(argv=None):
                 raise MeasureError(f"--{name.replace('_', '-')} must be zero or positive")
 
         directory = Path(directory)
-        transient = read_transient(directory / "settle.dat")
-        final, scale = read_operating_point(directory / "final.dat")
-        result = measure(transient, final, vdd, arguments.en_us, arguments.window_us,
-                         arguments.ready_by_us, arguments.last_tolerance_mv)
+        names = [name.strip() for name in arguments.runs.split(",")] if arguments.runs else [""]
+        if any(not name for name in names) and names != [""]:
+            raise MeasureError("--runs holds an empty name")
+        if len(set(names)) != len(names):
+            raise MeasureError("--runs names a run twice")
+        results = {}
+        for name in names:
+            suffix = f"_{name}" if name else ""
+            transient = read_transient(directory / f"settle{suffix}.dat")
+            final, scale = read_operating_point(directory / f"final{suffix}.dat")
+            results[name] = measure(transient, final, vdd, arguments.en_us, arguments.window_us,
+                                    arguments.ready_by_us, arguments.last_tolerance_mv)
+            unmatched = [node for node in transient
+                         if node not in ("time", "ready") and node not in final]
+            unmatched += [node for node in final
+                          if node not in transient and node not in ("ready", scale)]
+            if unmatched:
+                print(f"settle.py: warning: {name or 'run'}: not in both files, left out: "
+                      f"{', '.join(unmatched)}", file=sys.stderr)
     except MeasureError as error:
         print(f"settle.py: error: {error}", file=sys.stderr)
         return 1
 
-    unmatched = [name for name in transient if name not in ("time", "ready") and name not in final]
-    unmatched += [name for name in final if name not in transient and name not in ("ready", scale)]
-    if unmatched:
-        print(f"settle.py: warning: not in both files, left out: {', '.join(unmatched)}",
-              file=sys.stderr)
-
-    print(f"settle_error_mv = {result['settle_error_mv']:.6g}")
-    print(f"last_offset_mv = {result['last_offset_mv']:.6g}")
-    if result["ready_us"] is not None:
-        print(f"ready_us = {result['ready_us']:.6g}")
-    for note in result["notes"]:
-        print(f"note: {note}")
+    # the worst run gives the figures; a run whose ready never rose makes ready_us absent
+    worst = max(result["settle_error_mv"] for result in results.values())
+    last = max(result["last_offset_mv"] for result in results.values())
+    ready = [result["ready_us"] for result in results.values()]
+    print(f"settle_error_mv = {worst:.6g}")
+    print(f"last_offset_mv = {last:.6g}")
+    if all(value is not None for value in ready):
+        print(f"ready_us = {max(ready):.6g}")
+    for name, result in results.items():
+        if name:
+            print(f"settle_error_{name}_mv = {result['settle_error_mv']:.6g}")
+    for name, result in results.items():
+        for note in result["notes"]:
+            print(f"note: {name + ': ' if name else ''}{note}")
     return 0
 
 

@@ -258,11 +258,12 @@ Xkb_p kokb kok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 Xkb_n kokb kok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
 
 * wideband line detector
-* The vwp unit's copy against about 2 uA from vbn: wok rises once vwp, and so vwn before
-* it, carries 80% of its current. The stage trip points hang on these lines, so no reset
-* may open before they settle.
+* The vwp unit's copy against about 1.3 uA from vbn: wok rises once vwp, and so vwn before
+* it, carries about half its current, a few tens of mV from its final level, which it then
+* covers in nanoseconds. The stage trip points hang on these lines, so no reset may open
+* before they settle. At an 80% threshold, mismatch delayed wok by up to 0.2 us.
 Xwk_p qw vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vwp unit, compared
-Xwk_n qw vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1.25 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 2 uA threshold
+Xwk_n qw vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA threshold
 Xwk_off qw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks qw low
 Xwk_c qw vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against ramp coupling
 Xwkb_p wokb qw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
@@ -276,11 +277,14 @@ Xok_nc bias_ok wokb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24
 Xok_na bias_ok kokb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 Xok_nb bias_ok enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ strong pull-down
 
-* clock enable, run = clk_en and en
+* clock enable, run = clk_en and bias_ok
+* The ring starts only once the lines are up, from its held state with full starving
+* current. Started with en, it drifted towards its mid-rail balance while the current came
+* up, and in two of six mismatch samples at tt it stayed there and never clocked.
 Xrunb_pa runb clk_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand
-Xrunb_pb runb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand
+Xrunb_pb runb bias_ok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand
 Xrunb_na runb clk_en runm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand, stacked
-Xrunb_nb runm en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand, stacked
+Xrunb_nb runm bias_ok vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic nand, stacked
 Xrun_p run runb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 Xrun_n run runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
 
@@ -288,51 +292,54 @@ Xrun_n run runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 Xrg_u1 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xrg_u2 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xrg_u3 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
-Xrg_sw urg run vrn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1.5 uA switch
-Xrn vrn vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode, 1.5 uA
+Xrg_u4 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_u5 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_u6 urg vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xrg_sw urg run vrn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 3 uA switch
+Xrn vrn vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode, 3 uA
 Xrn_off vrn runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
-Xrp_copy vrp vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode copy
-Xrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring diode, 1.5 uA
+Xrp_copy vrp vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ring diode copy
+Xrp vrp vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ring diode, 3 uA
 Xrp_off vrp run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
 
 * ring stage 1, nand with run
-Xr1_ps r1p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr1_ps r1p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr1_pi x1 x5 r1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr1_pr x1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x1 high when stopped
 Xr1_ni x1 x5 r1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr1_nr r1m run r1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stops the ring
-Xr1_ns r1n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr1_ns r1n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
 Xr1_c x1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
 
 * ring stage 2
-Xr2_ps r2p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr2_ps r2p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr2_pi x2 x1 r2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr2_ni x2 x1 r2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
-Xr2_ns r2n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr2_ns r2n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
 Xr2_c x2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
 Xr2_rst x2 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x2 low when stopped
 
 * ring stage 3
-Xr3_ps r3p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr3_ps r3p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr3_pi x3 x2 r3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr3_ni x3 x2 r3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
-Xr3_ns r3n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr3_ns r3n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
 Xr3_c x3 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
 Xr3_rst x3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x3 high when stopped
 
 * ring stage 4
-Xr4_ps r4p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr4_ps r4p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr4_pi x4 x3 r4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr4_ni x4 x3 r4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
-Xr4_ns r4n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr4_ns r4n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
 Xr4_c x4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
 Xr4_rst x4 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x4 low when stopped
 
 * ring stage 5
-Xr5_ps r5p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 1.5 uA
+Xr5_ps r5p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr5_pi x5 x4 r5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr5_ni x5 x4 r5n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
-Xr5_ns r5n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 1.5 uA
+Xr5_ns r5n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
 Xr5_c x5 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
 Xr5_rst x5 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x5 high when stopped
 

@@ -55,3 +55,41 @@ def test_cli_deck_without_end_fails(tmp_path):
     deck.write_text("* t\nr1 a 0 1k\n")
     result = subprocess.run([sys.executable, str(SCRIPT), str(snap), str(deck), str(tmp_path / "o.sp")])
     assert result.returncode != 0
+
+
+def test_param_sets_every_line(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(".ic v(a) = 1\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param code=0\n.param codex=3\n.param code=0\nr1 a 0 1k\n.end\n")
+    out = tmp_path / "o.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--param", "code=15", str(snap), str(deck), str(out)])
+    assert result.returncode == 0
+    lines = out.read_text().splitlines()
+    assert lines.count(".param code=15") == 2
+    assert ".param code=0" not in lines
+    assert ".param codex=3" in lines
+    assert lines[1] == ".nodeset v(a)=1"
+
+
+@pytest.mark.parametrize("assignment", ["code", "code=", "=15", "co de=1"])
+def test_param_garbled_fails(tmp_path, assignment):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(".ic v(a) = 1\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param code=0\n.end\n")
+    out = tmp_path / "o.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--param", assignment, str(snap), str(deck), str(out)])
+    assert result.returncode != 0
+    assert not out.exists()
+
+
+def test_param_absent_from_deck_fails(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(".ic v(a) = 1\n")
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\n.param vdd=1.8\n.end\n")
+    out = tmp_path / "o.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--param", "code=15", str(snap), str(deck), str(out)])
+    assert result.returncode != 0
+    assert not out.exists()

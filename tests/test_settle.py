@@ -284,3 +284,54 @@ def test_no_directory_fails(tmp_path):
                             capture_output=True, text=True, env={}, cwd=tmp_path)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# several runs in one bench, the worst reported
+
+def write_named_run(directory, name, columns, final):
+    write_run(directory, columns, final)
+    (directory / "settle.dat").rename(directory / f"settle_{name}.dat")
+    (directory / "final.dat").rename(directory / f"final_{name}.dat")
+
+
+@pytest.mark.parametrize("worse", ["code0", "code15"])
+def test_worst_run_wins_in_either_order(tmp_path, worse):
+    time = sample_times()
+    for name in ("code0", "code15"):
+        error = 0.4 if name == worse else 0.1
+        write_named_run(tmp_path, name, nominal(time, error=error), {"out1": 0.9})
+    figures, notes = parse(run(tmp_path, "--runs", "code0,code15"))
+    expected_worse = 400 * math.exp(-2.0e-6 / TAU)
+    expected_better = 100 * math.exp(-2.0e-6 / TAU)
+    assert figures["settle_error_mv"] == pytest.approx(expected_worse, rel=0.02)
+    assert figures[f"settle_error_{worse}_mv"] == pytest.approx(expected_worse, rel=0.02)
+    other = "code15" if worse == "code0" else "code0"
+    assert figures[f"settle_error_{other}_mv"] == pytest.approx(expected_better, rel=0.02)
+    assert notes == []
+
+
+def test_one_late_run_gives_rail(tmp_path):
+    time = sample_times()
+    write_named_run(tmp_path, "code0", nominal(time, rise_at=1.5e-6), {"out1": 0.9})
+    write_named_run(tmp_path, "code15", nominal(time), {"out1": 0.9})
+    figures, notes = parse(run(tmp_path, "--runs", "code0,code15"))
+    assert figures["settle_error_mv"] == pytest.approx(1800)
+    assert figures["settle_error_code15_mv"] < 50
+    assert any(note.startswith("code0: ready rose") for note in notes)
+
+
+def test_missing_named_run_fails(tmp_path):
+    time = sample_times()
+    write_named_run(tmp_path, "code0", nominal(time), {"out1": 0.9})
+    result = run(tmp_path, "--runs", "code0,code15")
+    assert result.returncode != 0
+    assert "settle_code15.dat not found" in result.stderr
+    assert " = " not in result.stdout
+
+
+@pytest.mark.parametrize("runs", ["code0,", "code0,code0"])
+def test_bad_run_list_fails(tmp_path, runs):
+    time = sample_times()
+    write_named_run(tmp_path, "code0", nominal(time), {"out1": 0.9})
+    result = run(tmp_path, "--runs", runs)
+    assert result.returncode != 0
