@@ -48,5 +48,5 @@ bandpass-bench:
 # BP1's devices' noise at the centre, referred to the input, ss_hot, code 0
 noise-contrib: sequencer
 	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0
-	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0/noise_contrib.raw \
+	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0*/noise_contrib.raw \
 	  --prefix xtop.xcore.xbp1.

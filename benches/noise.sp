@@ -36,7 +36,9 @@ if $?seeded
     let centre_mhz = centre_hz/1e6
     echo "centre_mhz = $&centre_mhz"
     * the noise of both 200 ohm sources is in; vsrcp alone sees the differential gain
-    noise v(outp,outn) vsrcp lin 1 $&centre_hz $&centre_hz
+    * the closing 1 (points per summary) and save all keep every device's part of the noise
+    save all
+    noise v(outp,outn) vsrcp lin 1 $&centre_hz $&centre_hz 1
     setplot noise1
     * one frequency point, so the spectrum is a scalar
     let input_nv_rthz = inoise_spectrum*1e9

@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save ready vvdd#branch
+save ready vdd vvdd#branch
 * a 0.2 ns step keeps the flip-flops' edges resolved
 tran 0.2n 3u
 let half_vdd = v(vdd)[length(time)-1]/2

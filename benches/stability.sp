@@ -11,6 +11,10 @@ vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 dc {vdd*floor(code/8)}
 xbias iref code0 code1 code2 code3 en 0 vtn vtp vwn vwp vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 
+* the PMOS tails take the inverted enable, as in lectune_top
+xenn en_n en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
 * resets released at 1 us, once the lines have settled
 vrst rst 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
@@ -19,7 +23,7 @@ vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 vin in 0 dc 0.9
 
 * tuned loop, A1 or A3: two units in, one unit of feedback, four units of load
-xt fgtp fgtn otp otn vtn vtp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
+xt fgtp fgtn otp otn vtn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
 ctinp in fgtp 68.9f
 ctinn in fgtn 68.9f
 vprobetp ytp otp dc 0 ac 1
@@ -32,7 +36,7 @@ ctlp otp 0 137.8f
 ctln otn 0 137.8f
 
 * wideband loop, A2: C3 and C2 in, one unit of feedback, A3's input as load
-xw fgwp fgwn owp own vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=6 wp=16 linv=0.5 nfb=4 lfb=2
+xw fgwp fgwn owp own vwn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=6 wp=16 linv=0.5 nfb=4 lfb=2
 cwinp in fgwp 107.6f
 cwinn in fgwn 107.6f
 vprobewp ywp owp dc 0 ac 1
@@ -45,7 +49,7 @@ cwlp owp 0 68.9f
 cwln own 0 68.9f
 
 * gain stage loop: four units in, one unit of feedback, the buffer as load
-xg fggp fggn ogp ogn vwn vwp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=4 wp=8 linv=0.5 nfb=10 lfb=2
+xg fggp fggn ogp ogn vwn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 ptail=12 wn=4 wp=8 linv=0.5 nfb=10 lfb=2
 cginp in fggp 137.8f
 cginn in fggn 137.8f
 vprobegp ygp ogp dc 0 ac 1
@@ -96,11 +100,12 @@ if $?seeded
     let tit = (1+i(vprobetp))/i(vprobetp)
     let tiw = (1+i(vprobewp))/i(vprobewp)
     let tig = (1+i(vprobegp))/i(vprobegp)
-    let lt = (ac1.tvt*tit - 1)/(ac1.tvt + tit + 2)
-    let lw = (ac1.tvw*tiw - 1)/(ac1.tvw + tiw + 2)
-    let lg = (ac1.tvg*tig - 1)/(ac1.tvg + tig + 2)
+    * lt, le and the like are operators in ngspice, so the loops take whole words
+    let tuned = (ac1.tvt*tit - 1)/(ac1.tvt + tit + 2)
+    let wideband = (ac1.tvw*tiw - 1)/(ac1.tvw + tiw + 2)
+    let gainstage = (ac1.tvg*tig - 1)/(ac1.tvg + tig + 2)
     let worst_pm = 360
-    foreach loop lt lw lg
+    foreach loop tuned wideband gainstage
       let mag_db = db($loop)
       let phase_deg = 180*cph($loop)/pi
       meas ac mid_db max mag_db

@@ -35,7 +35,8 @@ if $?seeded
     meas ac centre_hz max_at gain
     let centre_mhz = centre_hz/1e6
     let gain_at_centre = 10^(peak_db/20)
-    let amplitude = 0.2/gain_at_centre
+    * 200 mVpp differential out is a 100 mV differential peak
+    let amplitude = 0.1/gain_at_centre
     let half = amplitude/2
     let minus_half = -half
     let period = 1/centre_hz

@@ -42,7 +42,9 @@ def main(argv=None):
         sys.stderr.write(result.stderr)
         return 1
 
-    runs = glob.glob(f"build/signoff/lectune.sim.ac/spec/ac/tt_code_{args.code}/")
+    # signoff names the folder after the code as given or as a float (tt_code_8.0)
+    runs = [path for path in glob.glob(f"build/signoff/lectune.sim.ac/spec/ac/tt_code_{args.code}*/")
+            if re.fullmatch(rf"tt_code_{args.code}(\.0)?", os.path.basename(path.rstrip("/")))]
     if len(runs) != 1:
         sys.stderr.write("response: run folder not found\n")
         return 1

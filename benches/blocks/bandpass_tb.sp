@@ -24,8 +24,12 @@ vsrcp srcp 0 dc 0.9 ac 0.5
 vsrcn srcn 0 dc 0.9 ac -0.5
 rsrcp srcp inp 200
 rsrcn srcn inn 200
-xbp inp inn outp outn vtn vtp vwn vwp vfn vfp rst rstb vdd 0 lectune_bandpass
-xload outp outn loadp loadn vtn vtp vwn vwp vfn vfp rst rstb vdd 0 lectune_bandpass
+* the PMOS tails take the inverted enable, as in lectune_top
+xenn en_n en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
+xbp inp inn outp outn vtn en_n vwn en_n vfn vfp rst rstb vdd 0 lectune_bandpass
+xload outp outn loadp loadn vtn en_n vwn en_n vfn vfp rst rstb vdd 0 lectune_bandpass
 
 .control
 set num_threads=1

@@ -14,6 +14,10 @@ vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 dc {vdd*floor(code/8)}
 xbias iref code0 code1 code2 code3 en 0 vtn vtp vwn vwp vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 
+* the PMOS tails take the inverted enable, as in lectune_top
+xenn en_n en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+
 * reset released at 1 us
 vrst rst 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
@@ -21,7 +25,7 @@ vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 * tuned cell as A1: two units in, one of feedback, four of load
 vinp inp 0 dc 0.9 ac 0.5
 vinn inn 0 dc 0.9 ac -0.5
-xa1 fgp fgn outp outn vtn vtp vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
+xa1 fgp fgn outp outn vtn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=5 ptail=4 wn=6 wp=16 linv=0.5 nfb=1 lfb=2
 xcinp inp fgp sky130_fd_pr__cap_mim_m3_1 w=4 l=8
 xcinn inn fgn sky130_fd_pr__cap_mim_m3_1 w=4 l=8
 xcfp outp fgp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
