@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench bandpass-bench noise-contrib clean
+.PHONY: all deps test signoff response cell-bench bandpass-bench noise-contrib ac-seeding clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -50,3 +50,16 @@ noise-contrib: sequencer
 	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0
 	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0*/noise_contrib.raw \
 	  --prefix xtop.xcore.xbp1.
+
+# the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)
+AC_RUN = build/signoff/lectune.sim.ac/spec/ac
+ac-seeding: sequencer
+	signoff sim signoff/lectune.toml ac --corner tt --at code=0 --samples 0
+	cd $(AC_RUN)/tt_code_0*/ && \
+	  grep -E '^op_(rst[123]|ready)_v = [-+0-9.eE]+$$' run.log && \
+	  test $$(grep -cE '^op_(rst[123]|ready)_v = [-+0-9.eE]+$$' run.log) -eq 4 && \
+	  $(PYTHON) $(CURDIR)/scripts/unseeded_op.py run.sp unseeded.sp && \
+	  ngspice -b unseeded.sp > unseeded.log 2>&1 && \
+	  grep -E '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log && \
+	  test $$(grep -cE '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log) -eq 4
+
