@@ -27,7 +27,9 @@ sequence.
        2 I_f.
      - ``make cell-bench``: one tuned cell from power-up with the real bias
        block, printing V_FG - V_out and f_L, at tt. Corners and the eight
-       mismatch samples are not run yet.
+       mismatch samples are not a make target yet. The same bench run by hand
+       at ss_cold found the PMOS shifter without headroom (design notes),
+       which is open.
    * - R2
      - The centre was planned as the geometric mean of w1 and w3, not as the
        measured peak, so code 15 at ss_hot could miss 50 MHz.
@@ -41,9 +43,9 @@ sequence.
      - blocker
      - Only A1 and A3 follow the code. A2 and the gain stage run on fixed
        lines.
-     - ``noise`` row at every corner and both end codes. The per-device
-       listing of BP1 at ss_hot, code 0, is not built yet and stands in
-       signoff/pending.
+     - ``noise`` row at every corner and both end codes, and ``make
+       noise-contrib``, which lists BP1's devices' input-referred noise at
+       ss_hot, code 0, from the noise bench's plot of every device.
    * - R4
      - A tone fixed at 25 or 50 MHz reads below the limit when the centre
        has moved.
@@ -81,7 +83,9 @@ sequence.
        settled value, and the kit cells' '#' nodes are renamed so that the
        snapshot holds the latches.
      - Every small-signal bench prints op_check_mv and no figure when it is
-       over 5 mV. ``ac`` prints rst1 to rst3 and ready at the .op.
+       over 5 mV. ``ac`` prints rst1 to rst3 and ready at the .op, and ``make
+       ac-seeding`` prints them again at an .op of the same deck without the
+       seeding.
    * - R9
      - The start-up bench can pass when nothing moves.
      - major
@@ -110,7 +114,8 @@ sequence.
        exists.
      - major
      - bias_en is en itself, and the sequencer's asynchronous reset is held
-       until bias_ok, the bias block's current detector, rises.
+       until bias_ok rises, which needs the reference current and the
+       wideband lines at half their current. The ring starts on bias_ok.
      - The run with the counter forced to wake released is not built yet and
        stands in signoff/pending.
    * - S2
@@ -124,6 +129,7 @@ sequence.
      - Start-up is checked at one code, while the tuned lines settle eight
        times slower at code 0 than at code 15.
      - major
-     - The start-up bench runs at code 0, the slow end.
-     - ``settling`` and ``settling_mismatch``. Running code 15 in the same
-       bench is not built yet.
+     - The start-up bench runs codes 0 and 15 from power-up in each run
+       and reports the worse (scripts/settle.py --runs).
+     - ``settling`` and ``settling_mismatch``, at every corner and mismatch
+       sample.

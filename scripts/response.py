@@ -35,12 +35,16 @@ def main(argv=None):
         sys.stderr.write(f"response: code {args.code} is outside 0 to 15\n")
         return 2
 
-    command = ["signoff", "sim", "signoff/lectune.toml", "ac", "--corner", "tt", "--at", f"code={args.code}"]
+    command = ["signoff", "sim", "signoff/lectune.toml", "ac", "--corner", "tt", "--at", f"code={args.code}",
+               "--samples", "0"]
     result = subprocess.run(command, capture_output=True, text=True)
     sys.stdout.write(result.stdout)
-    if result.returncode != 0:
+    # signoff sim exits 1 when a row misses at this code (code 8 is no end code); the run
+    # itself is judged below by its own figures and response file, which must be there
+    if result.returncode not in (0, 1):
         sys.stderr.write(result.stderr)
         return 1
+    sys.stderr.write(result.stderr)
 
     # signoff names the folder after the code as given or as a float (tt_code_8.0)
     runs = [path for path in glob.glob(f"build/signoff/lectune.sim.ac/spec/ac/tt_code_{args.code}*/")
