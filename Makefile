@@ -46,15 +46,16 @@ bandpass-bench:
 	done
 
 # BP1's devices' noise at the centre, referred to the input, ss_hot, code 0
+# (signoff sim exits 1 when a row misses; the listing then checks the run's own output)
 noise-contrib: sequencer
-	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0
+	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0 --samples 0 || test $$? -eq 1
 	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0*/noise_contrib.raw \
 	  --prefix xtop.xcore.xbp1.
 
 # the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)
 AC_RUN = build/signoff/lectune.sim.ac/spec/ac
 ac-seeding: sequencer
-	signoff sim signoff/lectune.toml ac --corner tt --at code=0 --samples 0
+	signoff sim signoff/lectune.toml ac --corner tt --at code=0 --samples 0 || test $$? -eq 1
 	cd $(AC_RUN)/tt_code_0*/ && \
 	  grep -E '^op_(rst[123]|ready)_v = [-+0-9.eE]+$$' run.log && \
 	  test $$(grep -cE '^op_(rst[123]|ready)_v = [-+0-9.eE]+$$' run.log) -eq 4 && \

@@ -172,7 +172,11 @@ Fix
    pair is a multiple of the same unit pair and balances alike: all outputs
    now settle within 3 mV of their floating gates. The bias bank shares its
    20 nA over four units instead of ten, so I_f is about 5 nA and f_L
-   0.47 MHz (one-cell bench, tt, code 0), inside the plan's 0.2 to 0.6 MHz.
+   0.47 MHz (one-cell bench, tt, code 0, with the cell's PMOS tail then still
+   on vt_p), inside the plan's 0.2 to 0.6 MHz. With the PMOS tail on en_n, as
+   in the top, the same bench later read 1.37 MHz and a floating-gate offset
+   of -2.2 mV (make cell-bench, 2026-12-25): above the plan's range, which
+   is open for the corners work.
    The function bench at tt then checks its .op within 0.002 mV at both
    codes and prints 16.7 dB at code 0 and 11.8 dB at code 15.
 

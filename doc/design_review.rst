@@ -27,7 +27,8 @@ sequence.
        2 I_f.
      - ``make cell-bench``: one tuned cell from power-up with the real bias
        block, printing V_FG - V_out and f_L, at tt. Corners and the eight
-       mismatch samples are not a make target yet. The same bench run by hand
+       mismatch samples are not a make target yet. At tt (2026-12-25) it read
+       V_FG - V_out = -2.2 mV and f_L = 1.37 MHz, above the plan's 0.6 MHz. The same bench run by hand
        at ss_cold found the PMOS shifter without headroom (design notes),
        which is open.
    * - R2
@@ -45,7 +46,9 @@ sequence.
        lines.
      - ``noise`` row at every corner and both end codes, and ``make
        noise-contrib``, which lists BP1's devices' input-referred noise at
-       ss_hot, code 0, from the noise bench's plot of every device.
+       ss_hot, code 0, from the noise bench's plot of every device. Its run
+       (2026-12-25) read 143 nV/rtHz in all, 71% of it from BP1, led by A1's
+       inverter NMOS at 40 nV/rtHz each: the row is not met.
    * - R4
      - A tone fixed at 25 or 50 MHz reads below the limit when the centre
        has moved.
@@ -60,7 +63,9 @@ sequence.
        feedback and load capacitance. The gain stage's input is four units,
        as a bandpass input is.
      - ``make bandpass-bench``: one stage loaded by a second stage, reading
-       w1 at A1's output and w3 at A3's, at both end codes.
+       w1 at A1's output and w3 at A3's, at both end codes. At tt
+       (2026-12-25): w3/w1 = 0.97 at code 0 (15.8 and 15.3 MHz) and 0.91 at
+       code 15 (78.4 and 71.3 MHz), inside 0.8 to 1.25.
    * - R6
      - The peak-gain budget left out its own pole and loop-gain losses.
      - major
@@ -85,7 +90,8 @@ sequence.
      - Every small-signal bench prints op_check_mv and no figure when it is
        over 5 mV. ``ac`` prints rst1 to rst3 and ready at the .op, and ``make
        ac-seeding`` prints them again at an .op of the same deck without the
-       seeding.
+       seeding. Its run at tt, code 0 (2026-12-25) found the resets open and
+       ready high at both .op, so the case did not show there.
    * - R9
      - The start-up bench can pass when nothing moves.
      - major

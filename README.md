@@ -137,5 +137,9 @@ Each figure names the run that made it. The plan's budget follows in brackets.
   two simulations): 3 us in 58 s of CPU time [40 s], 6 us in 104 s [80 s]; 45% and 30%
   over. What limits it was not measured; the 0.2 ns step that the benches hold for the
   flip-flops' edges, long after the clock stops, is the first suspect.
-- Whole CI wall time: CI_TIME [30 minutes on 8 cores]. The whole signoff run alone took
-  28 min 29 s on 8 cores (the run above, with other simulations sharing the machine).
+- Whole CI wall time: 30 min 26 s for `.ci/run` on a clean clone of commit b2c1e9b with
+  an empty HOME, 8 cores, two block benches sharing the machine for its first minutes
+  [30 minutes on 8 cores]; 26 s over. The signoff run is nearly all of it: 20 minutes of
+  benches over five corners and the mismatch samples (1219 s), then 576 s for the two
+  planted faults, each of which reruns the two-code start-up bench at every corner.
+  Its figures equal those of the run above.
