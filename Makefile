@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench bandpass-bench noise-contrib ac-seeding clean
+.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib ac-seeding clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -28,29 +28,72 @@ response: deps sequencer
 clean:
 	rm -rf build spec
 
-# one tuned cell from power-up with the real bias block
-cell-bench:
-	mkdir -p build/blocks
-	ngspice -b benches/blocks/cell_tb.sp > build/blocks/cell_tb.log 2>&1 || { tail -20 build/blocks/cell_tb.log; exit 1; }
-	grep -E '^[a-z_]+ += ' build/blocks/cell_tb.log
+BLOCK_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+BLOCK_RUNS ?= build/blocks
 
-# one bandpass stage loaded by its real next stage, both end codes
-bandpass-bench:
-	mkdir -p build/blocks
-	for code in 0 15; do \
-	  deck=build/blocks/bandpass_tb_code$$code.sp; \
-	  sed -e "s/^.param vdd=1.8 code=0/.param vdd=1.8 code=$$code/" \
-	      -e "s#benches/blocks/bandpass_tb.sp#$$deck#" benches/blocks/bandpass_tb.sp > $$deck; \
-	  ngspice -b $$deck > build/blocks/bandpass_tb_code$$code.log 2>&1 || exit 1; \
-	  echo "code $$code"; grep -E '^[a-z0-9_]+ += ' build/blocks/bandpass_tb_code$$code.log; \
+# one tuned cell (as A1) from power-up with the bias block: the five corners and ff_hot_low,
+# then eight mismatch seeds at tt, each at codes 0 and 15
+CELL_FIGURES = op_check_mv|fg_minus_out_p_mv|fg_minus_out_n_mv|f_low_hz|f_high_hz|open_loop_db|closed_loop_db|least_margin_mv|least_slack_mv
+CELL_RUNS = tt ss_cold ss_hot ff_cold ff_hot ff_hot_low tt:1 tt:2 tt:3 tt:4 tt:5 tt:6 tt:7 tt:8
+cell-bench:
+	@mkdir -p $(BLOCK_RUNS)/cell
+	@for run in $(CELL_RUNS); do \
+	  corner=$${run%%:*}; seed=$${run#$$corner}; seed=$${seed#:}; \
+	  for code in 0 15; do \
+	    name=$${corner}_code$$code$${seed:+_seed$$seed}; out=$(BLOCK_RUNS)/cell/$$name; \
+	    $(PYTHON) scripts/block_bench.py benches/blocks/cell_tb.sp --corner $$corner --param code=$$code \
+	      $${seed:+--seed $$seed} --out $$out > $$out.txt || exit 1; \
+	    echo "$$name $$(grep -E '^($(CELL_FIGURES)) = ' $$out.txt | tr -d ' ' | tr '\n' ' ')$$(grep -h '^least_slack_device' $$out/run.log)"; \
+	  done; \
 	done
 
-# BP1's devices' noise at the centre, referred to the input, ss_hot, code 0
-# (signoff sim exits 1 when a row misses; the listing then checks the run's own output)
+# the front gain stage from power-up, driven through 200 ohm and loaded by BP1's input
+GAIN_FIGURES = op_check_mv|gain_db|f_low_hz|f_high_hz|input_nv_rthz|supply_ua|ctot_over_cin|open_loop_db|tail_margin_mv
+gain-bench:
+	@mkdir -p $(BLOCK_RUNS)/gain
+	@for corner in $(BLOCK_CORNERS); do \
+	  out=$(BLOCK_RUNS)/gain/$$corner; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/gain_tb.sp --corner $$corner --out $$out > $$out.txt || exit 1; \
+	  echo "$$corner $$(grep -E '^($(GAIN_FIGURES)) = ' $$out.txt | tr -d ' ' | tr '\n' ' ')"; \
+	done
+
+# one bandpass stage loaded by a second, both end codes; CORNER=name runs another corner
+CORNER ?= tt
+bandpass-bench:
+	for code in 0 15; do \
+	  echo "$(CORNER), code $$code"; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/bandpass_tb.sp --corner $(CORNER) --param code=$$code \
+	    --out $(BLOCK_RUNS)/bandpass_$(CORNER)_code$$code || exit 1; \
+	done
+
+# the bias block's line currents, bias_ok and power-down current, both end codes
+bias-bench:
+	for corner in $(BLOCK_CORNERS); do for code in 0 15; do \
+	  echo "$$corner, code $$code"; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/bias_tb.sp --corner $$corner --param code=$$code \
+	    --out $(BLOCK_RUNS)/bias_$${corner}_code$$code || exit 1; \
+	done; done
+
+# the output buffer from power-up with the bias block, a 50 mV tone per side at its output
+buffer-bench:
+	for corner in $(BLOCK_CORNERS); do \
+	  echo "$$corner"; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/buffer_tb.sp --corner $$corner \
+	    --out $(BLOCK_RUNS)/buffer_$$corner || exit 1; \
+	done
+
+# every device's noise at the centre, referred to the input, at the worst corner (ss_hot,
+# code 0): each block's share, then each device with its thermal and flicker parts.
+# signoff sim exits 1 when a row misses; the listing then checks the run's own output.
+NOISE_RUN = build/signoff/lectune.sim.noise/spec/noise
 noise-contrib: sequencer
 	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0 --samples 0 || test $$? -eq 1
-	$(PYTHON) scripts/noise_contrib.py build/signoff/lectune.sim.noise/spec/noise/ss_hot_code_0*/noise_contrib.raw \
-	  --prefix xtop.xcore.xbp1.
+	$(PYTHON) scripts/noise_contrib.py $(NOISE_RUN)/ss_hot_code_0*/noise_contrib.raw --depth 3
+
+# whole chain at the crossings of the specification's ranges, outside CI
+.PHONY: crossings
+crossings: sequencer
+	$(PYTHON) scripts/crossings.py all
 
 # the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)
 AC_RUN = build/signoff/lectune.sim.ac/spec/ac

@@ -3,7 +3,9 @@
 * supply ramps from 0 V and en rises at 0.2 us; the DC values are the
 * settled ones, so a seeded .op sees the running circuit
 vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})
-ven en 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
+* en_tied=1 ties en to the ramping supply, a crossing run outside CI
+.param en_tied=0
+ven en 0 dc {vdd} pwl(0 0 {0.2u*(1-en_tied)+1p*en_tied} 0 {0.201u*(1-en_tied)+0.1u*en_tied} {vdd})
 iiref iref 0 dc 10u pwl(0 0 0.1u 10u)
 
 * code bits
@@ -23,3 +25,14 @@ xtop inp inn outp outn iref code0 code1 code2 code3 en ready vdd 0 lectune_top
 * next stage
 cloadp outp 0 300f
 cloadn outn 0 300f
+
+* every stage's floating gate and output, in signal order, for the .op check and the
+* start-up bench
+.control
+set stagenodes = ( xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.xcore.g1p xtop.xcore.g1n xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n
++ xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n
++ xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n
++ xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n
++ xtop.xcore.xbp2.fg3p xtop.xcore.xbp2.fg3n xtop.corep xtop.coren outp outn )
+set stagecount = 30
+.endc

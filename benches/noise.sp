@@ -8,7 +8,6 @@
 
 .control
 set num_threads=1
-set stagenodes = ( xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n xtop.xcore.xbp2.fg3p xtop.xcore.xbp2.fg3n xtop.xcore.bp2p xtop.xcore.bp2n xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.corep xtop.coren outp outn )
 
 if $?seeded
   * seeded .op, checked against the transient's last point
@@ -29,7 +28,13 @@ if $?seeded
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
   else
+    * coarse sweep, then 0.1% steps around its peak
     ac dec 100 1e5 1e9
+    let gain = db(v(outp)-v(outn))
+    meas ac coarse_hz max_at gain
+    let fine_from = coarse_hz/1.03
+    let fine_to = coarse_hz*1.03
+    ac lin 61 $&fine_from $&fine_to
     let gain = db(v(outp)-v(outn))
     meas ac peak_db max gain
     meas ac centre_hz max_at gain
@@ -39,8 +44,7 @@ if $?seeded
     * the closing 1 (points per summary) and save all keep every device's part of the noise
     save all
     noise v(outp,outn) vsrcp lin 1 $&centre_hz $&centre_hz 1
-    setplot noise1
-    * one frequency point, so the spectrum is a scalar
+    * one frequency point, so the spectrum is a scalar; the noise plot is the current one
     let input_nv_rthz = inoise_spectrum*1e9
     echo "input_nv_rthz = $&input_nv_rthz"
     * every device's output noise at the centre, for scripts/noise_contrib.py
@@ -48,10 +52,10 @@ if $?seeded
     write noise_contrib.raw
   end
 else
-  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
+  * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 0.2n 3u
-  let tranend = vector(30)
+  tran 0.5n 3u
+  let tranend = vector($stagecount)
   let k = 0
   foreach node $stagenodes
     let tranend[k] = v($node)[length(time)-1]

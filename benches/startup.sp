@@ -8,7 +8,6 @@
 
 .control
 set num_threads=1
-set stagenodes = ( xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n xtop.xcore.xbp2.fg3p xtop.xcore.xbp2.fg3n xtop.xcore.bp2p xtop.xcore.bp2n xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.corep xtop.coren outp outn )
 set wr_singlescale
 set wr_vecnames
 
@@ -22,9 +21,9 @@ else
   foreach start_code 0 15
     alterparam code = $start_code
     reset
-    * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
+    * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
     save ready $stagenodes
-    tran 0.2n 6u
+    tran 0.5n 6u
     wrdata settle_code{$start_code}.dat ready $stagenodes
     wrnodev snap.ic
     shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic run.sp seeded.sp

@@ -8,11 +8,12 @@
 
 .control
 set num_threads=1
-set stagenodes = ( xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n xtop.xcore.xbp2.fg3p xtop.xcore.xbp2.fg3n xtop.xcore.bp2p xtop.xcore.bp2n xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.corep xtop.coren outp outn )
 
 if $?seeded
   * seeded .op, checked against the transient's last point
   op
+  let vdd_v = v(vdd)
+  set vdd_settled = $&vdd_v
   let worst = 0
   let k = 0
   foreach node $stagenodes
@@ -29,7 +30,13 @@ if $?seeded
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
   else
+    * coarse sweep, then 0.1% steps around its peak
     ac dec 100 1e5 1e9
+    let gain = db(v(outp)-v(outn))
+    meas ac coarse_hz max_at gain
+    let fine_from = coarse_hz/1.03
+    let fine_to = coarse_hz*1.03
+    ac lin 61 $&fine_from $&fine_to
     let gain = db(v(outp)-v(outn))
     meas ac peak_db max gain
     meas ac centre_hz max_at gain
@@ -40,33 +47,38 @@ if $?seeded
     let half = amplitude/2
     let minus_half = -half
     let period = 1/centre_hz
-    let tstop = 2.5e-6 + 25*period
+    let tstop = 25*period
     let tmax = 0.2e-9
     echo "tone_mhz = $&centre_mhz"
     * the crest window, kept as variables because tran starts a plot of its own
     let tstart = tstop - 20*period
     set crest_from = $&tstart
     set crest_to = $&tstop
-    alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 2.5e-6 ]
-    alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 2.5e-6 ]
-    * whole circuit again from power-up, sequencer acting, tone from 2.5 us
+    * The tone runs from the checked .op: every source holds its settled value, and the
+    * seeds bring the .op of the transient back to that point.
+    alter @vvdd[pwl] = [ 0 $vdd_settled 1 $vdd_settled ]
+    alter @ven[pwl] = [ 0 $vdd_settled 1 $vdd_settled ]
+    alter @iiref[pwl] = [ 0 10u 1 10u ]
+    alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 0 ]
+    alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 0 ]
     save srcp srcn outp outn ready vdd
-    tran $&tmax $&tstop 0 $&tmax uic
+    tran $&tmax $&tstop 0 $&tmax
     let vin = v(srcp)-v(srcn)
     let vout = v(outp)-v(outn)
     set wr_singlescale
     set wr_vecnames
     wrdata tone.dat vin vout
-    * buffer source headroom at the crest of the output
-    meas tran crest max v(outp) from=$crest_from to=$crest_to
-    let buffer_headroom_mv = (v(vdd)[length(time)-1] - crest)*1000
-    echo "buffer_headroom_mv = $&buffer_headroom_mv"
+    * each buffer sink's drain is an output, so its least Vds is that output's trough
+    meas tran trough_p min v(outp) from=$crest_from to=$crest_to
+    meas tran trough_n min v(outn) from=$crest_from to=$crest_to
+    let sink_vds_trough_mv = min(trough_p, trough_n)*1000
+    echo "sink_vds_trough_mv = $&sink_vds_trough_mv"
   end
 else
-  * transient from power-up; a 0.2 ns step keeps the flip-flops' edges resolved
+  * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 0.2n 3u
-  let tranend = vector(30)
+  tran 0.5n 3u
+  let tranend = vector($stagecount)
   let k = 0
   foreach node $stagenodes
     let tranend[k] = v($node)[length(time)-1]

@@ -6,6 +6,8 @@ device's total output density is a vector of its own; its parts (a MOSFET's .id,
 .1overf ..., a resistor's _thermal ...) are left out, so nothing is counted twice.
 A device's input-referred density is its output density times
 inoise_spectrum / onoise_spectrum, and its share is of the total input noise power.
+A MOSFET's channel thermal part (.id) and flicker part (.1overf) are listed beside it,
+and the shares are also summed by block (the first --depth parts of the instance path).
 """
 
 import argparse
@@ -95,6 +97,25 @@ def device_totals(vectors):
     return totals
 
 
+def device_parts(vectors, path, part):
+    """Output density of one part of a device, or None where the device has no such part."""
+    for name in (f"onoise.m.{path}.{part}", f"onoise.{path}.{part}"):
+        if name in vectors:
+            return vectors[name]
+    return None
+
+
+def block_shares(rows, depth):
+    """Input noise power share of each block, keyed by the first depth parts of the path."""
+    if depth < 1:
+        raise RawError("block depth must be at least 1")
+    shares = {}
+    for path, _, part in rows:
+        block = ".".join(path.split(".")[:depth])
+        shares[block] = shares.get(block, 0.0) + part
+    return sorted(shares.items(), key=lambda item: (-item[1], item[0]))
+
+
 def contributions(vectors, prefix):
     for needed in ("inoise_spectrum", "onoise_spectrum"):
         if needed not in vectors:
@@ -123,10 +144,13 @@ def main(argv=None):
     parser.add_argument("raw", type=Path)
     parser.add_argument("--prefix", default="", help="instance path of the devices to list")
     parser.add_argument("--top", type=int, default=25, help="devices listed (default 25)")
+    parser.add_argument("--depth", type=int, default=3,
+                        help="instance path parts that name a block (default 3: xtop.xcore.xbp1)")
     arguments = parser.parse_args(argv)
     try:
         vectors = read_raw(arguments.raw)
         total, rows = contributions(vectors, arguments.prefix.lower())
+        blocks = block_shares(rows, arguments.depth)
     except RawError as error:
         print(f"noise_contrib.py: error: {error}", file=sys.stderr)
         return 1
@@ -136,9 +160,22 @@ def main(argv=None):
     print(f"input_nv_rthz = {total * 1e9:.6g}")
     share = sum(row[2] for row in rows)
     print(f"share_of_{arguments.prefix or 'all'} = {100 * share:.4g} %")
-    print(f"{'device':<64} {'nV/rtHz in':>11} {'share %':>8}")
+    print(f"{'block':<64} {'share %':>8}")
+    rest = 0.0
+    for block, part in blocks:
+        if part >= 0.001:
+            print(f"{block:<64} {100 * part:8.3g}")
+        else:
+            rest += part
+    print(f"{'every other block, each under 0.1 %':<64} {100 * rest:8.3g}")
+    to_input = vectors["inoise_spectrum"] / vectors["onoise_spectrum"]
+    print(f"{'device':<64} {'nV/rtHz in':>11} {'share %':>8} {'thermal':>8} {'flicker':>8}")
     for path, density, part in rows[:arguments.top]:
-        print(f"{path:<64} {density * 1e9:11.4g} {100 * part:8.3g}")
+        columns = []
+        for kind in ("id", "1overf"):
+            value = device_parts(vectors, path, kind)
+            columns.append("-" if value is None else f"{value * to_input * 1e9:.4g}")
+        print(f"{path:<64} {density * 1e9:11.4g} {100 * part:8.3g} {columns[0]:>8} {columns[1]:>8}")
     return 0
 
 

@@ -1,6 +1,6 @@
 * lectune bias block: reference mirror, tuning DAC, bias lines, start-up clock
 
-.subckt lectune_bias iref code0 code1 code2 code3 bias_en clk_en vtn vtp vwn vwp vfn vfp vbn clk bias_ok vdd vss
+.subckt lectune_bias iref code0 code1 code2 code3 bias_en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd vss
 
 * enable
 Xenb_p enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
@@ -100,28 +100,6 @@ Xtn_off vtn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 Xtn_dec vtn vss sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6 $ 0.5 pF
 Ctn_wire vtn vss 5f $ estimated wire load
 
-* vtp line
-Xtp_copy vtp vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit, copies I_tune
-Xtp vtp vtp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ line unit
-Xtp_off vtp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
-Xtp_dec vdd vtp sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF
-Ctp_wire vtp vdd 5f $ estimated wire load
-
-* vtp slew boost
-* While the vtp unit carries less than about 0.6 I_tune, four more copies of I_tune pull
-* vtp down. It speeds the start and every upward code step.
-Xz_p z vtp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 of the vtp unit
-Xz_na z vtn zm vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two in series, about I_tune/54
-Xz_nb zm vtn vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=8 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ two in series, about I_tune/54
-Xz_off z enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks z, no load
-Xzb_p zb z vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
-Xzb_n zb z vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
-Xtb_sw vtp zb tb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries 4 I_tune
-Xtb1 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
-Xtb2 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
-Xtb3 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
-Xtb4 tb vtn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit
-
 * vwn line, 2.5 uA
 Xw1 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xw2 vwn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
@@ -145,14 +123,7 @@ Xywb_n ywb yw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.
 Xwb_src wb vpref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 uA boost
 Xwb_sw vwn ywb wb vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boost switch
 
-* vwp line
-Xwp_copy vwp vwn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ line unit, copies 2.5 uA
-Xwp vwp vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ line unit
-Xwp_off vwp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
-Xwp_dec vdd vwp sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8 $ 0.2 pF
-Cwp_wire vwp vdd 5f $ estimated wire load
-
-* vbn line, 2.5 uA
+* vbn line, 2.5 uA, the buffer's sink unit
 Xb1 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xb2 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xb3 vbn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
@@ -220,11 +191,22 @@ Xdfn_kick dfn vwn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, start kick
 * vfn follower
 * Wide low-threshold device on its own well. At ss_cold its Vsg is 0.46 V and leaves the
 * bank only 0.05 V of drain voltage, which reads as +19% on the vfn current there.
-Xfn_f vss dfn vfn vfn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ least Vsg at 2 uA
+Xfn_f vss dfn vfn vfn sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ least Vsg at 6 uA
+* Twelve units (6 uA). vfn carries the gates of every cell's shifter and drain sinks,
+* about 2.7 pF, and with four units it was still 0.1 V off at the first release at
+* ss_cold, which moved every follower's balance after its reset opened.
 Xfn_b vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
 Xfn_b2 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
 Xfn_b3 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
 Xfn_b4 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b5 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b6 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b7 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b8 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b9 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b10 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b11 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
+Xfn_b12 vfn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, follower bias
 Xfn_off vfn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
 Xfn_dec vfn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF, kept small for the follower
 Cfn_wire vfn vss 5f $ estimated wire load
@@ -257,17 +239,20 @@ Xok_c kok vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF against ramp coupling
 Xkb_p kokb kok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 Xkb_n kokb kok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
 
-* wideband line detector
-* The vwp unit's copy against about 1.3 uA from vbn: wok rises once vwp, and so vwn before
-* it, carries about half its current, a few tens of mV from its final level, which it then
-* covers in nanoseconds. The stage trip points hang on these lines, so no reset may open
-* before they settle. At an 80% threshold, mismatch delayed wok by up to 0.2 us.
-Xwk_p qw vwp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ vwp unit, compared
-Xwk_n qw vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 1.3 uA threshold
-Xwk_off qw enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ parks qw low
-Xwk_c qw vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF against ramp coupling
-Xwkb_p wokb qw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
-Xwkb_n wokb qw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+* line detector
+* A vbn unit against about 1.25 uA from the reference: qw falls once vbn carries half its
+* current. vbn has no start boost and carries the buffer's sinks, so it is the last mirrored
+* line to settle, and vwn is up well before it. The stage trip points hang on these lines,
+* so no reset may open before they settle. At an 80% threshold, mismatch delayed the
+* detector by up to 0.2 us.
+Xwk_p qw vpref vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ about 1.25 uA threshold
+Xwk_n qw vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ vbn unit, compared
+Xwk_off qw en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ parks qw high
+Xwk_c vdd qw sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, holds qw up in a ramp
+Xwk_p1 wok qw vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xwk_n1 wok qw vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xwkb_p wokb wok vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xwkb_n wokb wok vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
 
 * bias_ok = kok and wok and en
 Xok_pa okm kokb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, low wins at low vdd
@@ -309,14 +294,14 @@ Xr1_pr x1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 Xr1_ni x1 x5 r1m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr1_nr r1m run r1n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ stops the ring
 Xr1_ns r1n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
-Xr1_c x1 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr1_c x1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 
 * ring stage 2
 Xr2_ps r2p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, 3 uA
 Xr2_pi x2 x1 r2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr2_ni x2 x1 r2n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr2_ns r2n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
-Xr2_c x2 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr2_c x2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 Xr2_rst x2 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x2 low when stopped
 
 * ring stage 3
@@ -324,7 +309,7 @@ Xr3_ps r3p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.
 Xr3_pi x3 x2 r3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr3_ni x3 x2 r3n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr3_ns r3n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
-Xr3_c x3 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr3_c x3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 Xr3_rst x3 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x3 high when stopped
 
 * ring stage 4
@@ -332,7 +317,7 @@ Xr4_ps r4p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.
 Xr4_pi x4 x3 r4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr4_ni x4 x3 r4n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr4_ns r4n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
-Xr4_c x4 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr4_c x4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 Xr4_rst x4 runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x4 low when stopped
 
 * ring stage 5
@@ -340,7 +325,7 @@ Xr5_ps r5p vrp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=2 ad=0.58 as=0.58 pd=4.
 Xr5_pi x5 x4 r5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr5_ni x5 x4 r5n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least load
 Xr5_ns r5n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ starve, 3 uA
-Xr5_c x5 vss sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 $ 6 fF, sets the period
+Xr5_c x5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 Xr5_rst x5 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x5 high when stopped
 
 * clock output, clk = x5 and run

@@ -1,10 +1,26 @@
-* lectune_core: BP1, BP2 and the gain stage with their reset drivers
+* lectune_core: gain stage, BP1 and BP2 with their reset drivers
 
-.subckt lectune_core inp inn outp outn vt_n vt_p vw_n vw_p vf_n vf_p rst1 rst2 rst3 vdd vss
+.subckt lectune_core inp inn outp outn vt_n vw_n en_n vf_n vf_p rst1 rst2 rst3 vdd vss
 
-xbp1 inp inn bp1p bp1n vt_n vt_p vw_n vw_p vf_n vf_p rst1 rst1b vdd vss lectune_bandpass
-xbp2 bp1p bp1n bp2p bp2n vt_n vt_p vw_n vw_p vf_n vf_p rst2 rst2b vdd vss lectune_bandpass
-xgain bp2p bp2n outp outn vw_n vw_p vf_n vf_p rst3 rst3b vdd vss lectune_gain
+* gain stage leads, so its gain of 4 divides the bandpass stages' noise
+xgain inp inn g1p g1n vw_n en_n vf_n vf_p rst1 rst1b vdd vss lectune_gain
+xbp1 g1p g1n bp1p bp1n bp1p bp1n vt_n vw_n en_n vf_n vf_p rst2 rst2b vdd vss lectune_bandpass
+xbp2 bp1p bp1n outp outn outp outn vt_n vw_n en_n vf_n vf_p rst3 rst3b vdd vss lectune_bandpass
+
+* BP2 output dummy
+* The buffer's gate is small, so four and a half units, the drawn C1 + C3 of a
+* bandpass input, bring BP2's A3 up to the load that BP1's A3 sees, and both
+* stages tune alike.
+xdum2pa outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2pb outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2pc outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2pd outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2pe outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2
+xdum2na outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2nb outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2nc outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2nd outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+xdum2ne outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 
 * reset complements for the transmission gates
 xinv1n rst1b rst1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -21,9 +37,9 @@ xinv3p rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * estimated wire loads between stages
+cwire_g1p g1p vss 5f
+cwire_g1n g1n vss 5f
 cwire_bp1p bp1p vss 5f
 cwire_bp1n bp1n vss 5f
-cwire_bp2p bp2p vss 5f
-cwire_bp2n bp2n vss 5f
 
 .ends lectune_core

@@ -1,84 +1,59 @@
 * lectune_cspfg: differential current-starved pseudo-floating-gate cell
 
-* Each half is a starved inverter from its floating gate (fgp, fgn) to its
-* output (outp, outn). The two halves share their starving devices, so the
-* virtual rails vsn and vsp are AC grounds for the differential signal. A
-* starved inverter with a tail of its own has almost no transconductance in
-* band, because the saturated starving device degenerates it.
-* The NMOS tail (vt_n) sets the current. The PMOS tail is a short device
-* that can carry several times as much, so it sits in triode, the output common
-* mode settles near vdd less one PMOS Vsg, and its gate adds little load to the
-* shared P line.
+* Both halves share the NMOS tail on vn and the PMOS tail switch on en_n, so the
+* virtual rails vsn and vsp are AC grounds for the differential signal.
 
-.subckt lectune_cspfg fgp fgn outp outn vt_n vt_p vf_n vf_p rst rstb vdd vss
-+ ntail=4 ptail=6 wn=8 wp=16 linv=0.5 nfb=1 lfb=2
+.subckt lectune_cspfg fgp fgn outp outn vn en_n vf_n vf_p rst rstb vdd vss
++ ntail=3 wn=30 wp=48 linv=0.5 lp=1.5 nf=1 wsw=8
 
-* starving devices, unit fingers match the bias block's diodes
-xtailn vsn vt_n vss vss sky130_fd_pr__nfet_01v8 w={2*ntail} l=1 nf={ntail}
-+ ad={0.29*2*ntail} as={0.29*2*ntail} pd={2*(2*ntail+0.58)} ps={2*(2*ntail+0.58)}
-xtailp vsp vt_p vdd vdd sky130_fd_pr__pfet_01v8 w={4*ptail} l=0.15 nf={ptail}
-+ ad={0.29*4*ptail} as={0.29*4*ptail} pd={2*(4*ptail+0.58)} ps={2*(4*ptail+0.58)}
+* tails
+xtail vsn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias line unit
+xswitch vsp en_n vdd vdd sky130_fd_pr__pfet_01v8 w={wsw} l=0.15 ad={0.29*wsw} as={0.29*wsw} pd={2*wsw+0.58} ps={2*wsw+0.58} $ triode, under 20 mV
 
-* forward inverters, lvt and wide for weak inversion at code 0
-xinvnp outp fgp vsn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={linv}
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xinvpp outp fgp vsp vdd sky130_fd_pr__pfet_01v8 w={wp} l={linv}
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xinvnn outn fgn vsn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={linv}
-+ ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xinvpn outn fgn vsp vdd sky130_fd_pr__pfet_01v8 w={wp} l={linv}
-+ ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+* forward inverters
+xfwdnp outp fgp vsn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={linv} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ tail headroom at ss_cold
+xfwdpp outp fgp vsp vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ L for gain, W for ss_cold
+xfwdnn outn fgn vsn vss sky130_fd_pr__nfet_01v8_lvt w={wn} l={linv} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58} $ tail headroom at ss_cold
+xfwdpn outn fgn vsp vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58} $ L for gain, W for ss_cold
 
-* feedback pairs
-xfbp fgp outp vf_n vf_p rst rstb vdd vss lectune_cspfg_feedback nfb={nfb} lfb={lfb}
-xfbn fgn outn vf_n vf_p rst rstb vdd vss lectune_cspfg_feedback nfb={nfb} lfb={lfb}
+* feedback, one starved follower per half
+xfbp fgp outp vf_n vf_p rst rstb vdd vss lectune_cspfg_follower units={nf}
+xfbn fgn outn vf_n vf_p rst rstb vdd vss lectune_cspfg_follower units={nf}
 
-* virtual rails, estimated wire load
+* estimated wire loads
 cwire_vsn vsn vss 2f
 cwire_vsp vsp vdd 2f
 
 .ends lectune_cspfg
 
 
-* One half's level-shifted class-AB feedback pair and its reset gate. The
-* shifters carry I_f from vf_n and vf_p, so the followers balance with the
-* floating gate at the output's level and each conducts I_f there. The
-* follower drains are starved at 2 I_f, which caps the slewing current.
+* The shifter holds sh one Vsg below the output at I_f, so the matched follower
+* balances with the floating gate at the output's level. The follower's drain sink
+* takes 2 I_f, so at balance it rests in triode, and it caps the slewing current.
 
-.subckt lectune_cspfg_feedback fg out vf_n vf_p rst rstb vdd vss nfb=1 lfb=2
+.subckt lectune_cspfg_follower fg out vf_n vf_p rst rstb vdd vss units=1
 
-* level shifters, lvt for headroom at 1.62 V
-xshiftn gn gn out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={nfb}
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xshiftp gp gp out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m={nfb}
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-* I_f sources are narrow and short, so the shared vf lines carry little gate
-* capacitance and settle with the bias block. Each is nfb copies (m) of the
-* bias bank's W = 0.42 um, L = 2 um unit: a single device nfb times as wide
-* carries 30% less than nfb units at this width, and the NMOS and PMOS sides
-* differ, which moved the pair's balance by tens of mV in the wider cells.
-xsrcn gn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lfb} m={nfb}
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsinkp gp vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lfb} m={nfb}
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* shifter and its sink
+* The sink is the bank unit doubled in W and L. A plain bank unit at the shifter's
+* Vds (up to 1.7 V) carried 7.3 nA against the source's 5.0 nA at tt through DIBL,
+* which put the floating gate 13 mV further below the output.
+* Shifter and follower are small because sh has only I_f to come down from the
+* output's power-up overshoot before the reset opens. At W = 2 um, L = 4 um sh was
+* still 0.2 V high at the release at ss_cold.
+xshift sh sh out out sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42 $ saturated at ff_hot
+xshsink sh vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 m={units} ad=0.24 as=0.24 pd=2.26 ps=2.26 $ bank ratio, little DIBL
 
-* followers onto the floating gate, matched to the shifters; every device of
-* the pair is nfb copies of one unit, so all cells balance alike
-xfoln dn gn fg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 m={nfb}
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfolp dp gp fg vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m={nfb}
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower, its I_f source and its drain sink
+xsource fg vf_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42 $ bias bank unit
+xfollow dr sh fg fg sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 m={units} ad=0.12 as=0.12 pd=1.42 ps=1.42 $ matches the shifter
+xdrsink dr vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m={2*units} ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slewing cap 2 I_f
 
-* follower starving, 2 nfb units: twice the shifter current caps the slewing current
-xcapn dn vf_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l={lfb} m={2*nfb}
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcapp dp vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l={lfb} m={2*nfb}
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* reset gate
+xrstn fg rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least injection
+xrstp fg rstb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least injection
 
-* reset gate, minimum size to keep charge injection near 0.3 fC
-xresetn fg rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
-xresetp fg rstb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-+ ad=0.12 as=0.12 pd=1.42 ps=1.42
+* estimated wire loads
+cwire_sh sh vss 1f
+cwire_dr dr vss 1f
 
-.ends lectune_cspfg_feedback
+.ends lectune_cspfg_follower

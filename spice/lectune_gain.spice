@@ -1,14 +1,15 @@
-* lectune_gain: wideband CSPFG gain stage, both halves
+* lectune_gain: wideband CSPFG gain stage at the front of the chain, both halves
 
-* Gain -Cin/Cf = -4 on the fixed wideband lines. The input presents four
-* units per half, exactly the load of a bandpass stage's input, so BP2's A3
-* sees the same load as BP1's A3. A feedback current of ten units puts the
-* lower corner near 5 MHz, below the band.
+* Gain -Cin/Cf = -4 on the fixed wideband line, with BP1's input as its load. The
+* forward devices are as small as the ss_cold stack allows at 40 uA a side, because
+* their gate capacitance on the floating gate sets both the noise gain and the upper
+* corner.
 
-.subckt lectune_gain inp inn outp outn vw_n vw_p vf_n vf_p rst rstb vdd vss
+.subckt lectune_gain inp inn outp outn vw_n en_n vf_n vf_p rst rstb vdd vss
 
-xamp fgp fgn outp outn vw_n vw_p vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=24 ptail=12 wn=4 wp=8 linv=0.5 nfb=10 lfb=2
+* 32 line units, 80 uA; one I_f unit puts the lower corner near 0.3 MHz
+xamp fgp fgn outp outn vw_n en_n vf_n vf_p rst rstb vdd vss lectune_cspfg
++ ntail=32 wn=20 wp=24 linv=0.5 lp=0.5 nf=1 wsw=32
 
 * input, four units per half
 xcinpa inp fgp sky130_fd_pr__cap_mim_m3_1 w=4 l=4

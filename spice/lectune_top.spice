@@ -6,7 +6,7 @@
 
 .subckt lectune_top inp inn outp outn iref code0 code1 code2 code3 en ready vdd vss
 
-xbias iref code0 code1 code2 code3 en clk_en vt_n vt_p vw_n vw_p vf_n vf_p vb_n clk bias_ok vdd vss
+xbias iref code0 code1 code2 code3 en clk_en vt_n vw_n vf_n vf_p vb_n clk bias_ok vdd vss
 + lectune_bias
 xseq clk_sharp en bias_ok clk_en rst1 rst2 rst3 ready vdd vss lectune_sequencer
 * The ring's own edges take about 3 ns, long enough for one flip-flop to
@@ -21,20 +21,19 @@ xclkinv2p clk_sharp clk_bar vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15
 + ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * The PMOS tails only switch, since the NMOS tails set every current, so
-* their gates take the inverted enable rather than the slow P lines. Tied to
-* vt_p and vw_p, a release before those lines settle moved the trip points.
+* their gates take the inverted enable rather than a slow P line. Tied to
+* P lines, a release before those lines settled moved the trip points.
 xenn en_n en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15
 + ad=0.49 as=0.49 pd=3.94 ps=3.94
-xcore inp inn corep coren vt_n en_n vw_n en_n vf_n vf_p rst1 rst2 rst3 vdd vss lectune_core
-xbuf corep coren outp outn vw_p vdd vss lectune_buffer
+xcore inp inn corep coren vt_n vw_n en_n vf_n vf_p rst1 rst2 rst3 vdd vss lectune_core
+xbuf corep coren outp outn vb_n vdd vss lectune_buffer
 
 * estimated wire loads on the shared bias lines
 cwire_vtn vt_n vss 20f
-cwire_vtp vt_p vdd 20f
 cwire_vwn vw_n vss 20f
-cwire_vwp vw_p vdd 20f
+cwire_vbn vb_n vss 20f
 cwire_vfn vf_n vss 20f
 cwire_vfp vf_p vdd 20f
 

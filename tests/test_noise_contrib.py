@@ -97,3 +97,35 @@ def test_command_prints_total(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "input_nv_rthz = 5" in out
     assert "share_of_xtop.xbp1. = 100 %" in out
+
+
+@pytest.mark.parametrize("order", ["sorted", "reversed"])
+def test_block_shares_sum_by_path_and_rank_the_larger_first(order):
+    rows = [("xtop.xcore.xgain.xamp.xinvnp.m", 3e-9, 0.36),
+            ("xtop.xcore.xbp1.xa1.xinvnp.m", 4e-9, 0.48),
+            ("xtop.xcore.xgain.xamp.xfbp.m", 1e-9, 0.04),
+            ("rsrcp", 2e-9, 0.12)]
+    if order == "reversed":
+        rows.reverse()
+    shares = noise_contrib.block_shares(rows, 3)
+    assert shares[0] == ("xtop.xcore.xbp1", pytest.approx(0.48))
+    assert shares[1] == ("xtop.xcore.xgain", pytest.approx(0.40))
+    assert dict(shares)["rsrcp"] == pytest.approx(0.12)
+    with pytest.raises(noise_contrib.RawError):
+        noise_contrib.block_shares(rows, 0)
+
+
+def test_listing_prints_thermal_and_flicker_parts_referred_to_the_input(tmp_path, capsys):
+    raw = tmp_path / "noise.raw"
+    write_raw(raw, chain("sorted"))
+    assert noise_contrib.main([str(raw), "--depth", "2"]) == 0
+    out = capsys.readouterr().out
+    assert "xtop.xbp1" in out.split("device")[0]
+    row = next(line for line in out.splitlines() if line.startswith("xtop.xbp1.xa."))
+    fields = row.split()
+    # 30, 29 and 7 nV/rtHz out over a gain of 10
+    assert float(fields[1]) == pytest.approx(3.0)
+    assert float(fields[3]) == pytest.approx(2.9)
+    assert float(fields[4]) == pytest.approx(0.7)
+    pmos = next(line for line in out.splitlines() if line.startswith("xtop.xbp1.xb."))
+    assert pmos.split()[4] == "-"
