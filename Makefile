@@ -107,3 +107,8 @@ ac-seeding: sequencer
 	  grep -E '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log && \
 	  test $$(grep -cE '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log) -eq 4
 
+# lectune_core drawn by its gdstk script, with a picture for the documents
+.PHONY: layout
+layout:
+	$(PYTHON) -m pip install -q gdstk
+	$(PYTHON) layout/lectune_core.py --png doc/lectune_core_layout.png

@@ -45,12 +45,8 @@ if $?seeded
     let minus_half = -half
     let period = 1/centre_hz
     let tstop = 2.5e-6 + 25*period
-    * 32 steps a period are plenty for the fundamental. The sequencer's flip-flops
-    * need 0.5 ns or less: with 1 ns steps one of them lost its state at ss_cold.
+    * 32 steps a period are plenty for the fundamental
     let tmax = period/32
-    if tmax > 0.5e-9
-      let tmax = 0.5e-9
-    end
     echo "tone_mhz = $&centre_mhz"
     alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 2.5e-6 ]
     alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 2.5e-6 ]
@@ -64,9 +60,9 @@ if $?seeded
     wrdata tone.dat vin vout
   end
 else
-  * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
+  * transient from power-up
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 0.5n 3u
+  tran 1n 4u
   let tranend = vector($stagecount)
   let k = 0
   foreach node $stagenodes

@@ -1,5 +1,9 @@
 * lectune bench harness: supply, enable, reference, code and source
 
+* The sequencer's flip-flops need a tight truncation-error control. With ngspice's
+* default trtol of 7, steps of 0.5 ns let one of them take a wrong state at ff_cold.
+.option trtol=1
+
 * supply ramps from 0 V and en rises at 0.2 us; the DC values are the
 * settled ones, so a seeded .op sees the running circuit
 vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})

@@ -52,9 +52,9 @@ if $?seeded
     write noise_contrib.raw
   end
 else
-  * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
+  * transient from power-up
   save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 0.5n 3u
+  tran 1n 4u
   let tranend = vector($stagecount)
   let k = 0
   foreach node $stagenodes

@@ -9,8 +9,8 @@
 .control
 set num_threads=1
 save ready vdd vvdd#branch
-* 0.5 ns steps keep the flip-flops' edges resolved
-tran 0.5n 3u
+* transient from power-up
+tran 1n 3u
 let half_vdd = v(vdd)[length(time)-1]/2
 meas tran ready_s when v(ready)=$&half_vdd rise=1
 if ready_s > 0

@@ -21,9 +21,9 @@ else
   foreach start_code 0 15
     alterparam code = $start_code
     reset
-    * transient from power-up; 0.5 ns steps keep the flip-flops' edges resolved
+    * transient from power-up
     save ready $stagenodes
-    tran 0.5n 6u
+    tran 1n 6u
     wrdata settle_code{$start_code}.dat ready $stagenodes
     wrnodev snap.ic
     shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic run.sp seeded.sp

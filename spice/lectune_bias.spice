@@ -328,12 +328,17 @@ Xr5_ns r5n vrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 ad=0.29 as=0.29 pd=2.
 Xr5_c x5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 9 fF, sets the period
 Xr5_rst x5 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds x5 high when stopped
 
-* clock output, clk = x5 and run
+* clock output, clk = not x5 and run
+* The ring holds x5 high while stopped, so clk starts low and its first rising edge comes
+* five stages after run. With clk = x5 and run, that edge came with bias_ok, which also
+* releases the flip-flops' reset.
 Xx5b_p x5b x5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
 Xx5b_n x5b x5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
-Xck_pa ckm x5b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ logic nor, drives the wire
+Xx5c_p x5c x5b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xx5c_n x5c x5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xck_pa ckm x5c vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ logic nor, drives the wire
 Xck_pb clk runb ckm vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ logic nor, drives the wire
-Xck_na clk x5b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
+Xck_na clk x5c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 Xck_nb clk runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 Cclk_wire clk vss 5f $ estimated wire load
 
