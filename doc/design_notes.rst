@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while building the first transistor cut, with its
-symptom, its cause and the fix. Figures name the run that made them.
+Each note is a failure met while building the transistor cuts, with its
+symptom, its cause and the fix. Figures name the run that made them. The notes
+of the second cut (lvt cell with one starved follower, gain stage in front,
+biquad stages) follow those of the first.
 
 Starved inverter without transconductance
 -----------------------------------------
@@ -225,8 +227,281 @@ Cause
    pushed f_L at tt to 1.7 MHz, above the plan's 0.6 MHz (same bench).
 
 Fix
-   None yet: the output's level and the shifter's drop both follow the
-   PMOS threshold, so the cell needs a new bias point (a lower-Vsg shifter,
-   or the trip point raised at the slow corner without raising it at
-   ff_hot, where the NMOS shifter's source has 0.58 V to spare). The rows at
-   ss_cold stand in signoff/pending with this reason.
+   The second cut's cell: a low-threshold forward PMOS lifts the output to
+   about vdd - 0.75 V at ss_cold, and the class-AB pair gave way to one
+   starved PMOS follower with its shifter's sink below it (notes below).
+   Every row at ss_cold now has a figure.
+
+Follower units lost in the kit's device call
+--------------------------------------------
+
+Symptom
+   A2's and A3's lower corners did not move from one follower unit to eight,
+   and the bandpass stage peaked at 0.31 MHz, 7.4 dB above its band
+   (bandpass_tb at tt, both codes). The whole chain read a 20 dB bump at
+   0.3 MHz and its outputs rang for microseconds (ac bench at tt, code 0).
+
+Cause
+   The follower subcircuit took its unit count as ``nf`` and passed
+   ``m={nf}`` to the kit's devices. ngspice evaluates that expression in the
+   called device's scope, where ``nf`` is the device's own finger count, 1.
+
+Fix
+   The parameter is ``units`` inside the follower. With it, A2's lower corner
+   sits near 0.8 MHz and A3's near 1.8 MHz, and the bump is gone.
+
+Shifter node slow at power-up
+-----------------------------
+
+Symptom
+   With a W = 2 um, L = 4 um shifter and follower, the cell at ss_cold,
+   code 15 dipped 26 mV after the release at 1 us and recovered by about
+   4 us; the seeded .op lay 6 mV from the transient at 3 us (cell_tb).
+
+Cause
+   The shifter's gate node rides the output's power-up overshoot before
+   vf_n exists, then comes down to one Vsg below the output on I_f alone,
+   about 0.2 V/us through the follower's gate capacitance.
+
+Fix
+   Shifter and follower shrunk to W = 0.42 um, L = 4 um. The .op check is
+   within 2.6 mV over all 28 runs of ``make cell-bench``.
+
+Tail model bin
+--------------
+
+Symptom
+   ngspice stopped with "Vsat at current temperature is not positive" for a
+   tail of W = 6 um, nf = 3, L = 1 um at tt.
+
+Cause
+   The kit's models choose the bin by total width, and that bin's Vsat is
+   negative at 27 C. The finger count does not change the bin.
+
+Fix
+   The tail is ``m`` copies of the bias line's W = 2 um, L = 1 um unit, which
+   carry exactly ``ntail`` times the line current.
+
+Shifter out of saturation at ff_hot
+-----------------------------------
+
+Symptom
+   With W = 1 um, L = 1 um lvt shifter and follower, the floating gate sat
+   75 mV below the output at ff_hot, code 0, and the shifter's Vds - Vdsat
+   was 12 mV (cell_tb).
+
+Cause
+   At ff and 85 C an lvt PMOS carries 5 nA at a Vsg of 67 mV, under the
+   4 U_T that weak inversion needs to saturate. The diode-connected shifter
+   no longer matched the saturated follower.
+
+Fix
+   W/L of 0.42/4 raises the shifter's Vsg; its margin is 104 to 106 mV at
+   ff_hot and ff_hot_low.
+
+DIBL in the shifter sink
+------------------------
+
+Symptom
+   The floating gate sat 29 mV below the output at tt, with 7.3 nA in the
+   shifter against the source's 5.0 nA (cell_tb).
+
+Cause
+   A bank unit (W = 0.42 um, L = 2 um) on vf_n carries 5.4 nA at the bank's
+   0.25 V of Vds and 7.9 nA at 1.2 V, and the shifter's sink sits between
+   0.2 and 1.7 V.
+
+Fix
+   The sink is W = 0.84 um, L = 4 um, which moves 12% over that range. The
+   offset is -16 mV at tt and -1 to -20 mV over the corners.
+
+Tail headroom at ss_cold, code 15
+---------------------------------
+
+Symptom
+   With forward devices of W = 8 um (NMOS) and 24 um (PMOS), L = 1 um, at
+   ntail = 4, the tail had 2 to 31 mV of Vds - Vdsat (cell_tb, ss_cold,
+   code 15).
+
+Cause
+   The stack at 1.62 V is the PMOS switch's drop, the lvt Vsg (0.8 V), the
+   NMOS Vgs (0.65 V) and the tail, whose Vdsat of 0.14 V is set by the
+   line's current density.
+
+Fix
+   ntail = 3 and wider forward devices in the one-cell bench (NMOS 30/0.5,
+   PMOS 48/1.5): the tail keeps 108 mV there. The bandpass stage's tuned
+   cells run ntail = 4 with NMOS 16/0.5 and PMOS 32/1, where their tails
+   keep 0.20 V (bandpass_tb, ss_cold, code 15).
+
+Open-loop gain short at ff_hot
+------------------------------
+
+Symptom
+   The one-cell bench read 34.4 to 34.6 dB of open-loop gain at ff_hot and
+   ff_hot_low, code 0, against the plan's 36 dB (``make cell-bench``).
+
+Cause
+   The forward PMOS runs with Vsd equal to its Vsg, about 0.23 V there, and
+   an lvt PMOS at L of 1 um or less has gm/gds of 15 to 40. A longer PMOS
+   that keeps the tail's 100 mV at ss_cold costs speed (L = 2 um read the
+   same 34.4 dB and 25 MHz of bandwidth at ss_hot, code 15).
+
+Fix
+   Partial: PMOS L = 1.5 um in the one-cell bench, 36.3 dB or more at every
+   other corner. The gain that counts is the loop gain, which the gate
+   capacitance on the floating gate lowers more than the open-loop gain
+   does (A1 closes at 2.3 to 3.5 dB against the drawn 6 dB), so C2 is set
+   against A1's measured gain. Left open.
+
+Follower capacitance lowers the closed-loop gain
+------------------------------------------------
+
+Symptom
+   A1's gain was 1.44 for a drawn 2, and A2's fell to 0.67 with eight
+   follower units (bandpass_tb, tt).
+
+Cause
+   Each follower unit's gate capacitance ties the output-following shifter
+   node to the floating gate, which adds to Cf (about 8 fF a unit at
+   W = 2 um, L = 4 um).
+
+Fix
+   Follower units of W = 0.42 um, L = 4 um. C2 is set from A1's measured
+   gain of 1.58, and C3 and C4 were raised to 2.5 and 3 units.
+
+Second passband below the band
+------------------------------
+
+Symptom
+   With every cell's lower corner near 0.2 MHz the stage peaked at 0.2 MHz
+   above its band; with A2's at 0.8 MHz the residue was 12 dB under the
+   peak (bandpass_tb, tt).
+
+Cause
+   Below A1's lower corner A1 no longer cancels the input in A2, and only
+   A2's and A3's own lower corners cut that leak.
+
+Fix
+   A3's lower corner raised to about 1.8 MHz with twelve follower units,
+   above the plan's 0.2 to 0.6 MHz for a tuned cell. One stage's residue is
+   14 to 17.5 dB under its peak; in the whole chain the highest level below
+   a quarter of the centre is the quarter point itself (ac bench,
+   ``low_band_db``).
+
+Q loop above 0 dB
+-----------------
+
+Symptom
+   With Cq of one unit the Q loop peaked at +0.7 to +1.6 dB (bandpass_tb).
+
+Cause
+   The loop gain is about G q/k = 1.35 there.
+
+Fix
+   Cq is half a unit. The stability bench reads the loop's peak at -2.6 dB
+   and its gain margin at 24.8 dB (tt, code 0), and Q is 0.62 to 0.77.
+
+Tuning ratio short at ss_hot
+----------------------------
+
+Symptom
+   The stage's centre tuned by 3.93 from code 0 to code 15 at ss_hot with
+   NMOS W = 8 um, L = 1 um (bandpass_tb).
+
+Cause
+   Towards code 15 the forward devices approach strong inversion: gm/ID falls
+   from 20 to 12.5 and the PMOS gate capacitance grows from 61 to 91 fF.
+
+Fix
+   A wider, shorter NMOS (16/0.5) gives 4.33.
+
+bias_ok early on vwn
+--------------------
+
+Symptom
+   Comparing a vwn unit made bias_ok rise 106 to 152 ns after en, against
+   195 to 294 ns in the first cut (bias_tb, code 15, five corners).
+
+Cause
+   vwn has its own start boost and settles first; the old detector compared
+   the slower vwp copy.
+
+Fix
+   The detector compares a vbn unit, which has no boost, against 1.25 uA
+   from the reference; bias_ok rises 135 to 198 ns after en for the block
+   alone.
+
+A PTAT share buys no range
+--------------------------
+
+Symptom
+   With a third of I_u from a delta-Vgs PTAT cell, I15(ss_hot)/I0(ff_cold)
+   moved only from 8.42 to 8.49 (bias block prototype, five corners).
+
+Cause
+   The poly resistor is high at the ss corners and low at ff, which cancels
+   the temperature gain between ss_hot and ff_cold; a triode MOS in its
+   place carries mobility's fall with temperature and did worse.
+
+Fix
+   None in the bias block, and none needed: the whole chain's range is met
+   with margin (whole signoff run below).
+
+Releases before the feedback lines settled
+------------------------------------------
+
+Symptom
+   At ss_cold, code 15 the seeded .op lay 94 mV from the transient at 3 us.
+   BP2's A1 output was kicked 0.3 V off after its release and came back at
+   about 0.1 V/us (ac bench with the stage nodes written out).
+
+Cause
+   vf_n carries the gates of every shifter and drain sink, about 2.7 pF,
+   and its follower ran on 2 uA: the line was still 0.1 V off when the
+   resets opened, so every follower balanced elsewhere and then slewed back
+   on I_f alone (I_f/Cf is about 0.15 V/us).
+
+Fix
+   The vfn follower runs on twelve mirror units (6 uA); vf_n settles by
+   0.6 us at ss_cold and the same case reads 2.6 mV.
+
+Sequencer states lost with long steps
+-------------------------------------
+
+Symptom
+   With the power-up transient's step capped at 5 ns, 1 ns or 0.5 ns, the
+   sequencer's flip-flops at ss_cold and ff_cold sometimes took a state the
+   logic cannot reach (early falling on the edge where late rises), resets
+   re-asserted and ready rose 0.93 us after en (ac and startup benches at
+   ff_cold, code 0).
+
+Cause
+   ngspice's truncation-error control with its default trtol of 7 let a step
+   of about 1.5 ns straddle a clock edge, whatever the cap; a 0.1 ns cap
+   gave the right sequence in the same case. The first clock edge also came
+   with bias_ok, which releases the flip-flops' reset.
+
+Fix
+   ``.option trtol=1`` in the bench harness with a 1 ns cap: the four cases
+   that failed (ss_cold and ss_hot at code 15, ff_cold and ff_hot at code 0)
+   run the right sequence, at about 3,500 steps for 3 us. The ring's clock
+   now starts low, so its first rising edge comes five stages after the
+   reset is released.
+
+Mismatch sample slow to settle
+------------------------------
+
+Symptom
+   In sample 6 at tt the seeded .op lay 7.1 mV from the transient at 3 us,
+   at BP1's A1 output, so rejection_quarter_mismatch had no figure there
+   (whole signoff run).
+
+Cause
+   Mismatch lowers a tuned cell's lower corner to about 0.19 MHz (cell_tb,
+   seed 8), so a release offset decays with a time constant near 0.8 us.
+
+Fix
+   The ac, noise, thd and function benches run their power-up transient to
+   4 us before the checked .op; the six samples then read 0.04 to 2.3 mV
+   (signoff sim ac at tt, code 0, six samples).

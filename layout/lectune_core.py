@@ -9,11 +9,12 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # lectune_cspfg instances, as lectune_gain.spice and lectune_bandpass.spice size them
+# (nf is the number of follower units)
 CELLS = {
-    "xgain.xamp": dict(ntail=32, wn=20, wp=24, linv=0.5, lp=0.5, units=1, wsw=32),
-    "xa1": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, units=1, wsw=8),
-    "xa2": dict(ntail=24, wn=8, wp=16, linv=0.5, lp=0.5, units=3, wsw=8),
-    "xa3": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, units=12, wsw=8),
+    "xgain.xamp": dict(ntail=32, wn=20, wp=24, linv=0.5, lp=0.5, nf=1, wsw=32),
+    "xa1": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, nf=1, wsw=8),
+    "xa2": dict(ntail=24, wn=8, wp=16, linv=0.5, lp=0.5, nf=3, wsw=8),
+    "xa3": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, nf=12, wsw=8),
 }
 
 # floating gate of each cell, as the MIM units name it
@@ -87,6 +88,7 @@ MET3_LABEL = (70, 5)
 
 # drawing rules, in um
 SD = 0.31           # source or drain column between gates
+PAD = 0.67          # gate pad beyond the diffusion
 FINGER = 4          # widest finger
 DIFF_Y = 0.6        # diffusion above the source bar
 ROW_GAP = 0.6       # between devices in a row
@@ -111,6 +113,7 @@ def snap(value):
 
 class Layout:
     def __init__(self, name):
+        # imported here, because the picture is drawn under KLayout's Python, which has no gdstk
         import gdstk
         self.gdstk = gdstk
         self.library = gdstk.Library(unit=1e-6, precision=5e-9)
@@ -157,18 +160,16 @@ def fingers(width):
 
 
 def mos_width(l, count, pads=1):
-    return count * l + (count + 1) * SD + 0.67 * pads
+    return count * l + (count + 1) * SD + PAD * pads
 
 
 def mos(lay, kind, w, l, count, x, y, flip, nets, tie=False, implant=True, pads=1, drain_at=None):
-    """Transistor of count gates (w each), source bar below, drain bar above, gate pad at the side
-    (at both sides with two pads, for a device on the axis).
-
-    Returns pins (net, x_low, x_high, y) on met1. tie draws a tap under the source bar and joins it
-    to the source (a well tied to the source)."""
+    """Transistor of count gates of w, with its source bar below, its drain bar at drain_at and a
+    gate pad at one end (both ends with pads=2). A tied device gets a well of its own, tapped
+    under the source bar. Returns the pins (net, x_low, x_high, y) on met1."""
     length = count * l + (count + 1) * SD
-    total = length + 0.67 * pads
-    lead = 0.67 * (pads - 1)
+    total = length + PAD * pads
+    lead = PAD * (pads - 1)
 
     def X(u):
         return x + (total - lead - u if flip else lead + u)
@@ -210,7 +211,7 @@ def mos(lay, kind, w, l, count, x, y, flip, nets, tie=False, implant=True, pads=
         left = SD + finger * (l + SD)
         box("poly", left, DIFF_Y - 0.13, left + l, top + 0.65)
     bar = top + 0.475
-    box("poly", SD if pads == 1 else -0.67, top + 0.3, length + 0.67, top + 0.65)
+    box("poly", SD if pads == 1 else -PAD, top + 0.3, length + PAD, top + 0.65)
     ends = [length + 0.5] + [-0.5] * (pads - 1)
     for pad in ends:
         box("licon", pad - 0.085, bar - 0.085, pad + 0.085, bar + 0.085)
@@ -277,7 +278,7 @@ def mim(lay, x, yc, w, l):
 
 def cell_devices(size):
     """Rows of one lectune_cspfg: the devices on the axis and those of one half (y is its output)."""
-    units = size["units"]
+    units = size["nf"]
     n_fwd, w_fwdn = fingers(size["wn"])
     p_fwd, w_fwdp = fingers(size["wp"])
     n_switch, w_switch = fingers(size["wsw"])
@@ -435,10 +436,10 @@ def draw_block(lay, rows, arrays, pairs, x0):
     if floating:
         fronts = {row: mos_width(halves[0][0][2], halves[0][0][3]) for row, (_, halves) in rows.items()
                   if halves[0][0][4][1] in floating}
-        pad = max(starts[row] + width for row, width in fronts.items()) - 0.17
-        starts.update({row: pad + 0.17 - width for row, width in fronts.items()})
+        pad = max(starts[row] + width for row, width in fronts.items()) - PAD + 0.5
+        starts.update({row: pad + PAD - 0.5 - width for row, width in fronts.items()})
         follower = rows["W"][1][0][0]
-        starts["W"] = max(1.0, pad - (mos_width(follower[2], follower[3]) - 0.67) / 2)
+        starts["W"] = max(1.0, pad - (mos_width(follower[2], follower[3]) - PAD) / 2)
 
     reach = 0.0
     for row, (axis, halves) in rows.items():
