@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib ac-seeding clean
+.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib noise-schematic ac-seeding clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -18,7 +18,8 @@ deps:
 test: deps sequencer
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer
+signoff: sequencer layout-gds
+	signoff run signoff/lectune_core.toml
 	signoff run signoff/lectune.toml
 
 # whole chain at the typical corner and one code, as a PNG
@@ -90,6 +91,25 @@ noise-contrib: sequencer
 	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0 --samples 0 || test $$? -eq 1
 	$(PYTHON) scripts/noise_contrib.py $(NOISE_RUN)/ss_hot_code_0*/noise_contrib.raw --depth 3
 
+# the noise row on the schematic at every corner and both end codes (signoff sim prints each
+# run's figure and the row's verdict)
+noise-schematic: sequencer
+	signoff sim signoff/lectune.toml noise --schematic --samples 0 --out build/noise-schematic
+
+# the whole chain's ac bench on the extracted core at the corners that bound the range, from
+# a copy of the configuration with the core's layout key; its figures are recorded, not judged
+EXTRACTED_CONFIG = build/extracted/lectune_extracted.toml
+.PHONY: ac-extracted
+ac-extracted: sequencer layout-gds
+	mkdir -p build/extracted
+	sed 's#^name = "lectune_core"$$#name = "lectune_core"\nlayout = "build/layout/lectune_core.gds"#' \
+	  signoff/lectune.toml > $(EXTRACTED_CONFIG)
+	grep -q '^layout = "build/layout/lectune_core.gds"$$' $(EXTRACTED_CONFIG)
+	for run in tt:0 tt:15 ff_cold:0 ss_hot:15; do \
+	  signoff sim $(EXTRACTED_CONFIG) ac --corner $${run%%:*} --at code=$${run#*:} --samples 0 \
+	    --out build/extracted/ac_$${run%%:*}_$${run#*:} | grep -E '^ac ' || exit 1; \
+	done
+
 # whole chain at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
 crossings: sequencer
@@ -107,8 +127,15 @@ ac-seeding: sequencer
 	  grep -E '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log && \
 	  test $$(grep -cE '^unseeded_(rst[123]|ready)_v = [-+0-9.eE]+$$' unseeded.log) -eq 4
 
-# lectune_core drawn by its gdstk script, with a picture for the documents
-.PHONY: layout
-layout:
+# lectune_core drawn by its gdstk script, with a picture for the documents. LVS compares it
+# with the core's schematic less the estimated wire loads, which the extraction replaces.
+CORE_SCHEMATIC = spice/lectune_core.spice spice/lectune_gain.spice spice/lectune_bandpass.spice spice/lectune_cspfg.spice
+.PHONY: layout layout-gds
+layout-gds:
 	$(PYTHON) -m pip install -q gdstk
+	mkdir -p build/layout
+	grep -hv '^cwire_' $(CORE_SCHEMATIC) > build/layout/lectune_core_lvs.spice
+	$(PYTHON) layout/lectune_core.py
+
+layout: layout-gds
 	$(PYTHON) layout/lectune_core.py --png doc/lectune_core_layout.png

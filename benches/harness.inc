@@ -31,9 +31,10 @@ cloadp outp 0 300f
 cloadn outn 0 300f
 
 * every stage's floating gate and output, in signal order, for the .op check and the
-* start-up bench
+* start-up bench, named as in the schematic; scripts/stage_nodes.py sets stagenodes
+* from it for the core that the run simulates
 .control
-set stagenodes = ( xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.xcore.g1p xtop.xcore.g1n xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n
+set stagenodes_schematic = ( xtop.xcore.xgain.fgp xtop.xcore.xgain.fgn xtop.xcore.g1p xtop.xcore.g1n xtop.xcore.xbp1.fg1p xtop.xcore.xbp1.fg1n
 + xtop.xcore.xbp1.a1p xtop.xcore.xbp1.a1n xtop.xcore.xbp1.fg2p xtop.xcore.xbp1.fg2n xtop.xcore.xbp1.a2p xtop.xcore.xbp1.a2n
 + xtop.xcore.xbp1.fg3p xtop.xcore.xbp1.fg3n xtop.xcore.bp1p xtop.xcore.bp1n xtop.xcore.xbp2.fg1p xtop.xcore.xbp2.fg1n
 + xtop.xcore.xbp2.a1p xtop.xcore.xbp2.a1n xtop.xcore.xbp2.fg2p xtop.xcore.xbp2.fg2n xtop.xcore.xbp2.a2p xtop.xcore.xbp2.a2n

@@ -1,8 +1,5 @@
 * lectune noise: input-referred noise density at the centre, from .noise
 .param code=0
-.include $ROOT/spice/lectune_bandpass.spice
-.include $ROOT/spice/lectune_gain.spice
-.include $ROOT/spice/lectune_core.spice
 .include $ROOT/spice/lectune_top.spice
 .include $ROOT/benches/harness.inc
 
@@ -52,19 +49,25 @@ if $?seeded
     write noise_contrib.raw
   end
 else
-  * transient from power-up
-  save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-  tran 1n 4u
-  let tranend = vector($stagecount)
-  let k = 0
-  foreach node $stagenodes
-    let tranend[k] = v($node)[length(time)-1]
-    let k = k + 1
+  if $?stagenodes
+    * transient from power-up
+    save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
+    tran 1n 4u
+    let tranend = vector($stagecount)
+    let k = 0
+    foreach node $stagenodes
+      let tranend[k] = v($node)[length(time)-1]
+      let k = k + 1
+    end
+    wrnodev snap.ic
+    shell python3 $ROOT/scripts/seed_op.py snap.ic staged.sp seeded.sp
+    set seeded
+    source seeded.sp
+  else
+    * name the stage nodes for the core that this run simulates
+    shell python3 $ROOT/scripts/stage_nodes.py run.sp staged.sp
+    source staged.sp
   end
-  wrnodev snap.ic
-  shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
-  set seeded
-  source seeded.sp
 end
 .endc
 .end

@@ -1,8 +1,5 @@
 * lectune power: supply power averaged over 1 us after ready
 .param code=0
-.include $ROOT/spice/lectune_bandpass.spice
-.include $ROOT/spice/lectune_gain.spice
-.include $ROOT/spice/lectune_core.spice
 .include $ROOT/spice/lectune_top.spice
 .include $ROOT/benches/harness.inc
 

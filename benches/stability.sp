@@ -1,5 +1,6 @@
 * lectune stability: Middlebrook loop gain of each distinct capacitive feedback loop
 .param code=0
+.include $ROOT/spice/lectune_cspfg.spice
 .include $ROOT/spice/lectune_bandpass.spice
 
 * supply, enable and reference for the fixtures' own bias block

@@ -1,8 +1,5 @@
 * lectune startup: every stage output against its final level after enable, at codes 0 and 15
 .param code=0
-.include $ROOT/spice/lectune_bandpass.spice
-.include $ROOT/spice/lectune_gain.spice
-.include $ROOT/spice/lectune_core.spice
 .include $ROOT/spice/lectune_top.spice
 .include $ROOT/benches/harness.inc
 
@@ -18,18 +15,24 @@ if $?seeded
   op
   wrdata final_code{$start_code}.dat $stagenodes
 else
-  foreach start_code 0 15
-    alterparam code = $start_code
-    reset
-    * transient from power-up
-    save ready $stagenodes
-    tran 1n 6u
-    wrdata settle_code{$start_code}.dat ready $stagenodes
-    wrnodev snap.ic
-    shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic run.sp seeded.sp
-    set seeded
-    source seeded.sp
-    unset seeded
+  if $?stagenodes
+    foreach start_code 0 15
+      alterparam code = $start_code
+      reset
+      * transient from power-up
+      save ready $stagenodes
+      tran 1n 6u
+      wrdata settle_code{$start_code}.dat ready $stagenodes
+      wrnodev snap.ic
+      shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic staged.sp seeded.sp
+      set seeded
+      source seeded.sp
+      unset seeded
+    end
+  else
+    * name the stage nodes for the core that this run simulates
+    shell python3 $ROOT/scripts/stage_nodes.py run.sp staged.sp
+    source staged.sp
   end
 end
 .endc
