@@ -83,13 +83,14 @@ buffer-bench:
 	    --out $(BLOCK_RUNS)/buffer_$$corner || exit 1; \
 	done
 
-# every device's noise at the centre, referred to the input, at the worst corner (ss_hot,
-# code 0): each block's share, then each device with its thermal and flicker parts.
-# signoff sim exits 1 when a row misses; the listing then checks the run's own output.
+# every device's noise at the centre, referred to the input, at the worst corner of the
+# whole signoff run (ff_hot, code 0): each block's share, then each device with its thermal
+# and flicker parts. signoff sim exits 1 when a row misses; the listing then checks the
+# run's own output.
 NOISE_RUN = build/signoff/lectune.sim.noise/spec/noise
 noise-contrib: sequencer
-	signoff sim signoff/lectune.toml noise --corner ss_hot --at code=0 --samples 0 || test $$? -eq 1
-	$(PYTHON) scripts/noise_contrib.py $(NOISE_RUN)/ss_hot_code_0*/noise_contrib.raw --depth 3
+	signoff sim signoff/lectune.toml noise --corner ff_hot --at code=0 --samples 0 || test $$? -eq 1
+	$(PYTHON) scripts/noise_contrib.py $(NOISE_RUN)/ff_hot_code_0*/noise_contrib.raw --depth 3
 
 # the noise row on the schematic at every corner and both end codes (signoff sim prints each
 # run's figure and the row's verdict)

@@ -498,10 +498,60 @@ Symptom
    (whole signoff run).
 
 Cause
-   Mismatch lowers a tuned cell's lower corner to about 0.19 MHz (cell_tb,
-   seed 8), so a release offset decays with a time constant near 0.8 us.
+   Mismatch lowers a tuned cell's lower corner to about 0.22 MHz (``make
+   cell-bench``, seed 6), so a release offset decays with a time constant
+   near 0.7 us.
 
 Fix
    The ac, noise, thd and function benches run their power-up transient to
    4 us before the checked .op; the six samples then read 0.04 to 2.3 mV
    (signoff sim ac at tt, code 0, six samples).
+
+Runs outside CI
+===============
+
+Each target below was last run on 2026-12-25; the circuit was the same in the commits
+named.
+
+``make crossings`` (commit 451c4d0)
+   The whole chain at the crossings of the specification's ranges. Every row limit
+   held in every run, with the seeded .op within 1.7 mV of the transient:
+
+   ========================================  ==========  =========  ================
+   run                                       centre MHz  peak dB    rejection 4x / 1/4 dB
+   ========================================  ==========  =========  ================
+   ff_hot at 1.62 V, code 0                  15.6        12.6       17.9 / 17.8
+   ff_hot at 1.62 V, code 15                 66.0        11.1       28.7 / 17.7
+   ss devices, low caps, -40 C, code 0       19.3        15.5       18.9 / 20.0
+   ss devices, low caps, -40 C, code 15      82.8        13.8       29.8 / 19.1
+   ff devices, high caps, 85 C, code 0       14.4        16.6       19.2 / 19.1
+   ff devices, high caps, 85 C, code 15      60.5        15.0       30.2 / 19.5
+   en tied to the supply, ss_cold, code 0    17.1        19.1       20.3 / 20.6
+   en tied to the supply, ss_cold, code 15   73.4        17.2       31.2 / 20.4
+   en tied to the supply, ff_hot, code 0     16.3        12.7       17.9 / 17.8
+   en tied to the supply, ff_hot, code 15    68.2        11.2       28.7 / 17.7
+   ========================================  ==========  =========  ================
+
+   The start-up bench at ff_hot with 1.62 V read 5.5 mV. The run with the sequencer
+   forced to wake in its released state is not built (signoff/pending, forced_wake).
+
+``make cell-bench`` (commit 02e84fe)
+   f_L 0.22 to 0.36 MHz over the five corners, ff_hot at 1.62 V and the eight seeds;
+   every device's margin at or above its need, least 105 mV on the shifter at ff_hot
+   with 1.62 V; open-loop gain 34.4 to 34.5 dB at ff_hot and ff_hot with 1.62 V, code 0,
+   short of the plan's 36 dB (note "Open-loop gain short at ff_hot"), and 36.3 to
+   37.9 dB elsewhere.
+
+``make gain-bench`` (commit 02e84fe)
+   Gain 8.5 to 9.6 dB against the drawn 12 dB, upper corner 116 to 197 MHz, lower
+   corner 0.23 to 0.35 MHz, noise 9.9 to 17.0 nV/rtHz, 72 to 83 uA. The upper corner
+   misses the plan's three times the top centre (180 MHz at ss), and C_tot/Cin is 1.8
+   to 2.1 against 1.5: at the tail's ss_cold headroom the forward devices' gate
+   capacitance cannot shrink further.
+
+``make ac-extracted`` (commit 02e84fe)
+   The ac bench on the extracted core: 10.8 MHz and 12.6 dB at tt, code 0; 46.0 MHz
+   and 10.8 dB at tt, code 15; 13.2 MHz and 10.4 dB at ff_cold, code 0; 39.4 MHz and
+   12.5 dB at ss_hot, code 15. The drawn core's wiring (66 to 145 fF on each stage
+   output, 29 to 54 fF on each floating gate) is the cause; signoff/pending carries it
+   as core_extracted.

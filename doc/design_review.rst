@@ -25,12 +25,11 @@ sequence.
      - Level-shifted class-AB follower pair: diode shifters carry I_f from
        vf_n and vf_p, the followers copy it, and their drains are starved at
        2 I_f.
-     - ``make cell-bench``: one tuned cell from power-up with the real bias
-       block, printing V_FG - V_out and f_L, at tt. Corners and the eight
-       mismatch samples are not a make target yet. At tt (2026-12-25) it read
-       V_FG - V_out = -2.2 mV and f_L = 1.37 MHz, above the plan's 0.6 MHz. The same bench run by hand
-       at ss_cold found the PMOS shifter without headroom (design notes),
-       which is open.
+     - Replaced in the second cut by one starved PMOS follower (R12).
+       ``make cell-bench`` runs one tuned cell from power-up with the bias
+       block at the five corners, ff_hot at 1.62 V and eight mismatch seeds,
+       at codes 0 and 15, and prints V_FG - V_out, f_L, the open-loop gain
+       and every starving, mirror, shifter and source device's margin.
    * - R2
      - The centre was planned as the geometric mean of w1 and w3, not as the
        measured peak, so code 15 at ss_hot could miss 50 MHz.
@@ -44,11 +43,9 @@ sequence.
      - blocker
      - Only A1 and A3 follow the code. A2 and the gain stage run on fixed
        lines.
-     - ``noise`` row at every corner and both end codes, and ``make
-       noise-contrib``, which lists BP1's devices' input-referred noise at
-       ss_hot, code 0, from the noise bench's plot of every device. Its run
-       (2026-12-25) read 143 nV/rtHz in all, 71% of it from BP1, led by A1's
-       inverter NMOS at 40 nV/rtHz each: the row is not met.
+     - ``noise`` row at every corner and both end codes: 17.8 to
+       45.0 nV/rtHz in the whole signoff run on commit 02e84fe. ``make noise-contrib`` lists each block's share
+       and each device's thermal and flicker parts at the worst corner.
    * - R4
      - A tone fixed at 25 or 50 MHz reads below the limit when the centre
        has moved.
@@ -59,13 +56,12 @@ sequence.
    * - R5
      - A1 and A3 see different loads, so w3/w1 falls to 0.46.
      - major
-     - A1 carries a three-unit MIM dummy, so A1 and A3 have the same input,
-       feedback and load capacitance. The gain stage's input is four units,
-       as a bandpass input is.
+     - A1 carries a MIM dummy of 2.75 units chosen so that w3/w1 sits
+       between the end codes, and BP2's output carries a dummy of 4.5 units,
+       the drawn input of a bandpass stage.
      - ``make bandpass-bench``: one stage loaded by a second stage, reading
-       w1 at A1's output and w3 at A3's, at both end codes. At tt
-       (2026-12-25): w3/w1 = 0.97 at code 0 (15.8 and 15.3 MHz) and 0.91 at
-       code 15 (78.4 and 71.3 MHz), inside 0.8 to 1.25.
+       w1 at A1's output and w3 at A3's, at both end codes. Its runs at the
+       five corners read w3/w1 of 0.93 to 1.20.
    * - R6
      - The peak-gain budget left out its own pole and loop-gain losses.
      - major
@@ -75,10 +71,9 @@ sequence.
    * - R7
      - An NMOS follower's sink leaves saturation at ss_cold.
      - major
-     - The buffer is a PMOS follower, since the gain stage's output sits near
-       0.65 V. The concern moves to its current source at the crest.
-     - ``thd`` prints the source's headroom at the crest
-       (buffer_headroom_mv).
+     - Replaced in the second cut by an lvt NMOS follower with its sink on
+       vbn (R16).
+     - ``thd`` prints the sink's Vds at the trough (sink_vds_trough_mv).
    * - R8
      - A .op cannot find the transient's state of the flip-flops and the
        stopped ring.
@@ -97,8 +92,9 @@ sequence.
      - major
      - Final levels come from the seeded .op, and the run counts as failed
        when its last sample is more than 5 mV from the .op or ready is late.
-     - Two planted faults on the ``settling`` row: the feedback current cut
-       tenfold, and the ring held off.
+     - Two planted faults, both counted by signoff's faults check in the whole signoff run on commit 02e84fe:
+       the feedback current cut tenfold fails ``settling`` (the rail at every
+       corner), and the ring held off fails ``function_typical``.
    * - R10
      - The CI run count did not fit 30 minutes.
      - major
@@ -130,7 +126,11 @@ sequence.
      - major
      - A configuration of kind analog for lectune_core runs the ac and noise
        rows on the extracted netlist once the core is drawn.
-     - Not built yet. It stands in signoff/pending with the drawn core.
+     - The core is drawn and passes DRC and LVS in its own configuration
+       (signoff/lectune_core.toml). ``make ac-extracted`` runs the whole
+       chain's ac bench on its extraction, which misses the centre rows, so
+       the rows are still judged on the schematic and core_extracted stands
+       in signoff/pending with those figures.
    * - S3
      - Start-up is checked at one code, while the tuned lines settle eight
        times slower at code 0 than at code 15.
@@ -139,3 +139,94 @@ sequence.
        and reports the worse (scripts/settle.py --runs).
      - ``settling`` and ``settling_mismatch``, at every corner and mismatch
        sample.
+
+Second round
+------------
+
+The first transistor cut was reviewed against its own measurements, and eleven
+further cases held. The second cut answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R12
+     - The cell's bias point does not fit 1.62 V at ss_cold: the class-AB
+       pair's PMOS shifter had 18 uV on its sink.
+     - blocker
+     - lvt forward PMOS, and one starved PMOS follower with a matched
+       diode shifter on vf_n and a matched I_f source from vf_p onto the
+       floating gate.
+     - ``make cell-bench`` (margins of at least 100 mV, 150 mV for the
+       shifter's sink and the source; f_L 0.22 to 0.36 MHz over the corners and
+       seeds), and every row at ss_cold in the whole signoff run on commit 02e84fe.
+   * - R13
+     - Noise at code 0 cannot close with the tuned cells in front.
+     - blocker
+     - The gain stage (gain 4 drawn, 2.7 to 3.0 measured) leads the chain.
+     - ``noise`` at every corner: 45.0 nV/rtHz worst (ff_hot, code 0) in
+       the whole signoff run on commit 02e84fe. ``make gain-bench`` prints the stage's own noise, 9.9 to
+       17.0 nV/rtHz.
+   * - R14
+     - Two Q = 0.5 stages leave 10.3 dB at 4x, code 0.
+     - major
+     - Cq of half a unit from A3's output to A1's floating gate, Q of 0.62
+       to 0.77 per stage.
+     - ``rejection_4x`` 17.9 dB and ``rejection_quarter`` 17.7 dB worst in
+       the whole signoff run on commit 02e84fe; ``make bandpass-bench`` prints w1, w3 and Q.
+   * - R15
+     - Code 15 reached 42.7 MHz at ss_hot.
+     - major
+     - Tuned forward devices wide and short enough to stay near weak
+       inversion at code 15 (tuning ratio 4.3 per stage at ss_hot). The PTAT
+       reserve was tried in the bias block and bought 0.75% (design notes).
+     - ``centre_reaches_50`` 57.9 MHz at ss_hot and ``centre_reaches_25``
+       21.4 MHz at ff_cold in the whole signoff run on commit 02e84fe.
+   * - R16
+     - A PMOS buffer cannot follow the raised output level.
+     - blocker
+     - lvt NMOS followers with a sink of 13 vbn units, body effect counted.
+     - ``thd`` prints sink_vds_trough_mv; ``make buffer-bench`` read 196 mV
+       at the trough at ss_cold and a pole of 317 MHz or more.
+   * - R17
+     - The Q loop never crosses 0 dB, so it has no phase margin.
+     - major
+     - The stability bench breaks the Q loop at A3's output (the stage's qp
+       and qn ports) and prints its peak and gain margin with a note.
+     - ``stability``: Q loop peak -2.6 dB and gain margin 24.8 dB at tt,
+       code 0; phase margin 112.5 deg worst of the crossing loops in
+       the whole signoff run on commit 02e84fe.
+   * - R18
+     - CI would not fit a 2-core machine.
+     - major
+     - 1 ns step cap with ``trtol=1`` instead of 0.2 ns (design notes); the
+       ring fault aims at ``function_typical``.
+     - The README gives the CPU time of the whole run.
+   * - R19
+     - The centre is read on a 2.3% grid.
+     - major
+     - 500 points a decade and a parabola through the highest point
+       (scripts/passband.py, with tests).
+     - ``ac`` prints centre_step_pct (0.46%).
+   * - R20
+     - A code change rails the later stages while ready stays high.
+     - major
+     - Not built in this cut.
+     - code_change stands in signoff/pending.
+   * - R21
+     - A second passband near 4 MHz at code 8.
+     - minor
+     - A2's and A3's lower corners at 0.8 and 1.8 MHz cut the band that A1
+       no longer cancels.
+     - ``ac`` prints low_band_db: the highest level below a quarter of the
+       centre is the quarter point itself, 17.7 dB or more under the peak.
+   * - R22
+     - The tuned P line feeds nothing.
+     - minor
+     - Removed, with the wideband P line; 12.1 uA saved at tt, code 15.
+     - ``power`` 0.772 mW in the whole signoff run on commit 02e84fe; ``make bias-bench``.

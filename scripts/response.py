@@ -7,23 +7,12 @@ import re
 import subprocess
 import sys
 
-FIGURE = re.compile(r"^(centre_mhz|peak_gain_db)\s*=\s*(\S+)", re.MULTILINE)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import passband  # noqa: E402
 
 
-def read_response(path):
-    with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) != 2:
-            raise ValueError(f"{path}: expected two columns, got {header}")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if len(fields) != 2:
-                raise ValueError(f"{path}:{number}: garbled row")
-            rows.append((float(fields[0]), float(fields[1])))
-    if len(rows) < 10:
-        raise ValueError(f"{path}: too few points")
-    return rows
+read_response = passband.read_response
 
 
 def main(argv=None):
@@ -53,19 +42,21 @@ def main(argv=None):
         sys.stderr.write("response: run folder not found\n")
         return 1
     run = runs[0]
-    with open(os.path.join(run, "run.log")) as handle:
-        figures = dict(FIGURE.findall(handle.read()))
-    if set(figures) != {"centre_mhz", "peak_gain_db"}:
-        sys.stderr.write("response: the ac run printed no centre or gain (see its run.log)\n")
-        return 1
+    # the centre and peak come from the run's own response file, read as the ac bench's
+    # post script reads it
     rows = read_response(os.path.join(run, "response.dat"))
+    try:
+        figures = passband.figures(rows)
+    except ValueError as error:
+        sys.stderr.write(f"response: {error}\n")
+        return 1
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    centre = float(figures["centre_mhz"])
-    peak = float(figures["peak_gain_db"])
+    centre = figures["centre_mhz"]
+    peak = figures["peak_gain_db"]
     out = args.out or f"build/response_code{args.code}.png"
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.semilogx([f / 1e6 for f, _ in rows], [g for _, g in rows])
