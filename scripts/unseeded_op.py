@@ -14,17 +14,24 @@ PROBES = [("unseeded_rst1_v", "v(xtop.rst1)"), ("unseeded_rst2_v", "v(xtop.rst2)
           ("unseeded_rst3_v", "v(xtop.rst3)"), ("unseeded_ready_v", "v(ready)")]
 
 
+def sets_only(block):
+    """True for a control block that only sets variables, such as the harness's node list."""
+    body = [line.strip() for line in block.splitlines()[1:-1]]
+    body = [line for line in body if line and not line.startswith("*")]
+    return bool(body) and all(line.startswith("set ") or line.startswith("+") for line in body)
+
+
 def unseeded_deck(deck_text):
     if any(line.strip().lower().startswith(".nodeset") for line in deck_text.splitlines()):
         raise ValueError("deck is already seeded (.nodeset lines)")
-    blocks = CONTROL.findall(deck_text)
+    blocks = [block for block in CONTROL.findall(deck_text) if not sets_only(block)]
     if len(blocks) != 1:
-        raise ValueError(f"deck has {len(blocks)} control blocks, expected one")
+        raise ValueError(f"deck has {len(blocks)} control blocks that run something, expected one")
     lines = ["set num_threads=1", "op"]
     for name, probe in PROBES:
         lines += [f"let {name} = {probe}", f'echo "{name} = $&{name}"']
     control = ".control\n" + "\n".join(lines) + "\n.endc\n"
-    return CONTROL.sub(lambda match: control, deck_text)
+    return CONTROL.sub(lambda match: match.group(0) if sets_only(match.group(0)) else control, deck_text)
 
 
 def main(argv):

@@ -170,9 +170,9 @@ Xnb_d2 vfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 Xno dfp vnd nb vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ divider unit, 1 out
 
 * vfn reference bank
-* Four units share the ladder's 20 nA, so each cell unit copies I_f of about 5 nA. At 2 nA
-* (ten units) f_L was 0.2 MHz and the whole chain still drifted by 8 mV at 3 us; at 5 nA the
-* one-cell bench at tt reads f_L = 1.37 MHz, above the plan's 0.6 MHz (design notes).
+* Four units share the ladder's 20 nA, so each cell unit copies I_f of about 5 nA. With one
+* follower unit a tuned cell's f_L is 0.22 to 0.36 MHz over the corners and seeds (make
+* cell-bench).
 * The bank's gate is driven by a follower, so the line settles at the follower's speed
 * rather than at 5 nA per device. Its drain node dfn integrates the current error.
 Xfn1 dfn vfn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ line unit, the cells' I_f geometry

@@ -74,3 +74,10 @@ def test_bad_deck_fails(tmp_path, damage):
 def test_missing_deck_fails(tmp_path):
     assert subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.sp"),
                            str(tmp_path / "o.sp")]).returncode != 0
+
+
+def test_variable_block_is_kept():
+    text = DECK.replace(".end\n", ".control\nset stagenodes_schematic = ( a b )\n.endc\n.end\n")
+    out = unseeded_op.unseeded_deck(text)
+    assert "set stagenodes_schematic = ( a b )" in out
+    assert out.count(".control") == 2 and "tran 1n 10n" not in out

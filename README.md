@@ -179,4 +179,8 @@ Each figure names the run that made it; the plan's budget follows in brackets.
 - CPU time of the whole signoff run (same run, 8 cores, other simulations sharing the
   machine): 3,148 s of user time in 8 min 15 s of wall time, faults included; the run
   times summed from its logs (each run.log against its run.sp) come to 3,401 s [5,000 s].
-- Whole CI: see the closing figures of the last `.ci/run` in the design notes.
+- Whole CI: `.ci/run` on a clean clone of 2199761 with an empty HOME took 8 min 20 s of
+  wall time and 3,170 s of user time on 8 cores, with another layout job sharing the
+  machine; both configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN
+  for lectune) and 193 tests passed. Spread over two cores that CPU time comes to
+  about 27 minutes, an estimate that was not run [120 minutes].
