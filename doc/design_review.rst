@@ -85,8 +85,8 @@ sequence.
      - Every small-signal bench prints op_check_mv and no figure when it is
        over 5 mV. ``ac`` prints rst1 to rst3 and ready at the .op, and ``make
        ac-seeding`` prints them again at an .op of the same deck without the
-       seeding. Its run at tt, code 0 on the second cut (commit 2199761 with
-       the deck fix of its own commit) found the resets open and ready high at
+       seeding. Its run at tt, code 0 on the second cut (commit 0473340)
+       found the resets open and ready high at
        the seeded .op, and every reset asserted and ready low at the unseeded
        one, so the case is real and the seeding answers it.
    * - R9

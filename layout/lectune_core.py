@@ -79,6 +79,13 @@ ARRAYS = {
                  [EDGE, "xdum2pa", "xdum2pb", "xdum2pe", "xdum2pc", "xdum2pd", EDGE]],
 }
 
+# blocks from the bottom of the stack up, and whether each is turned upside down
+STACK = [("xinv", False), ("xgain", False), ("xbp1.xa2", False), ("xbp1.xa1", False), ("xbp1.xa3", True),
+         ("xbp2.xa1", False), ("xbp2.xa2", True), ("xbp2.xa3", True)]
+
+# nets on the met4 rails at the left edge of the stack, from the stack outwards
+RAILS = ["vss", "vdd", "vt_n", "vw_n", "vf_n", "vf_p", "en_n", "rst1", "rst2", "rst3", "rst1b", "rst2b", "rst3b"]
+
 PORTS = ["inp", "inn", "outp", "outn", "vt_n", "vw_n", "en_n", "vf_n", "vf_p", "rst1", "rst2", "rst3", "vdd", "vss"]
 
 LAYERS = dict(nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20), mcon=(67, 44),
@@ -104,7 +111,15 @@ PLATE_GAP = 1.4     # met3 to met3 between plates
 CAP_CLEAR = 2.0     # plate to the nearest track
 PLATE_EXT = 1.1     # bottom plate contact before the first unit
 SPLIT_UNITS = 4     # follower banks longer than this get rows of their own
+WIDE_TAIL = 8       # tails with more units than this get a row of their own
 RING = 0.34         # substrate ring around each block
+TIE_LEAD = 0.61     # tap and its spacing before a tied device
+SEGMENT = 3         # tied units between taps, for the 15 um latch-up distance
+CORRIDOR = 7.0      # stage nets run on spines within this distance of the axis
+CORRIDOR_PITCH = 1.6
+AXIS_CLEAR = 2.0    # p and n spines on either side of the axis
+BLOCK_GAP = 2.0
+ROW_CLEAR = 1.2     # channel to the next row of devices
 
 
 def snap(value):
@@ -123,11 +138,12 @@ class Layout:
     def rect(self, layer, x0, y0, x1, y1):
         self.shapes.append((self.row, layer, x0, y0, x1, y1))
 
-    def write(self, path, mirrors):
-        """Shapes of each row, those of a mirrored row turned upside down about its height."""
+    def write(self, path, transforms):
+        """Shapes of each row moved by its (sign, offset): y becomes sign * y + offset."""
         for row, layer, x0, y0, x1, y1 in self.shapes:
-            if row in mirrors:
-                y0, y1 = mirrors[row] - y0, mirrors[row] - y1
+            if row in transforms:
+                sign, offset = transforms[row]
+                y0, y1 = sign * y0 + offset, sign * y1 + offset
             x0, x1 = sorted((snap(x0), snap(x1)))
             y0, y1 = sorted((snap(y0), snap(y1)))
             self.cell.add(self.gdstk.rectangle((x0, y0), (x1, y1), layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
@@ -159,20 +175,19 @@ def fingers(width):
     return count, each
 
 
-def mos_width(l, count, pads=1):
-    return count * l + (count + 1) * SD + PAD * pads
+def mos_width(l, count, pads=1, tie=False):
+    return count * l + (count + 1) * SD + PAD * pads + (TIE_LEAD if tie else 0)
 
 
 def mos(lay, kind, w, l, count, x, y, flip, nets, tie=False, implant=True, pads=1, drain_at=None):
     """Transistor of count gates of w, with its source bar below, its drain bar at drain_at and a
-    gate pad at one end (both ends with pads=2). A tied device gets a well of its own, tapped
-    under the source bar. Returns the pins (net, x_low, x_high, y) on met1."""
+    gate pad at one end (both ends with pads=2). A tied device gets a well of its own, with its
+    tap at the source end. Returns the pins (net, x_low, x_high, y) on met1."""
     length = count * l + (count + 1) * SD
-    total = length + PAD * pads
-    lead = PAD * (pads - 1)
+    lead = PAD * (pads - 1) + (TIE_LEAD if tie else 0)
 
     def X(u):
-        return x + (total - lead - u if flip else lead + u)
+        return x + (length + PAD - u if flip else lead + u)
 
     def box(layer, u0, v0, u1, v1):
         lay.rect(layer, X(u0), y + v0, X(u1), y + v1)
@@ -226,9 +241,12 @@ def mos(lay, kind, w, l, count, x, y, flip, nets, tie=False, implant=True, pads=
     box("met1", 0, drain_at, length, drain_at + 0.3)
     pins.append((drain, X(0), X(length), y + drain_at + 0.15))
     if tie:
-        # the tap lies under the source bar, to keep the well (and its capacitance) small
-        tap(lay, X(0), X(length), y - 0.02, "n" if p else "p")
-        box("nwell", -0.18, -0.2, length + 0.18, top + 0.18)
+        # The tap sits beside the first source column rather than under the bar, which keeps
+        # the well (a load on the source net) 0.84 um high, its least width.
+        tap_box(lay, X(-TIE_LEAD), y + DIFF_Y, X(-TIE_LEAD + 0.34), y + top, "n" if p else "p")
+        box("met1", -TIE_LEAD, 0, 0, 0.3)
+        box("met1", -TIE_LEAD + 0.025, 0, -TIE_LEAD + 0.315, top - 0.04)
+        box("nwell", -TIE_LEAD - 0.18, DIFF_Y - 0.21, length + 0.18, top + 0.21)
     return [(net, min(a, b), max(a, b), v) for net, a, b, v in pins]
 
 
@@ -268,13 +286,21 @@ def tap_box(lay, x0, y0, x1, y1, kind):
 
 
 def mim(lay, x, yc, w, l):
-    """One MIM unit, w along x and l along y, centred on yc; top plate to met4 over it."""
+    """One MIM unit, w along x and l along y, centred on yc. The top plate is taken out by a single
+    via3 at its lower edge, where the unit's wire arrives: met4 over the unit would only add
+    fringe capacitance onto the bottom plate."""
     lay.rect("capm", x, yc - l / 2, x + w, yc + l / 2)
-    lay.cuts("via3", 0.2, 0.6, x + 0.3, yc - l / 2 + 0.3, x + w - 0.3, yc + l / 2 - 0.3)
-    lay.rect("met4", x + 0.2, yc - l / 2 + 0.2, x + w - 0.2, yc + l / 2 - 0.2)
+    lay.cut("via3", x + w / 2, yc - l / 2 + 0.3, 0.2)
+    lay.rect("met4", x + w / 2 - 0.2, yc - l / 2 + 0.2, x + w / 2 + 0.2, yc - l / 2 + 0.6)
 
 
 # circuit
+
+def segments(device):
+    """A tied bank as devices of at most SEGMENT units, each with its own tap."""
+    kind, w, l, count, nets, tie = device
+    return [(kind, w, l, min(SEGMENT, count - start), nets, tie) for start in range(0, count, SEGMENT)]
+
 
 def cell_devices(size):
     """Rows of one lectune_cspfg: the devices on the axis and those of one half (y is its output)."""
@@ -294,14 +320,19 @@ def cell_devices(size):
         "P": [("pfet_lvt", w_fwdp, size["lp"], p_fwd, ("y", "fg", "vsp"), False),
               ("pfet", *FOLLOWER["xrstp"], 1, ("fg", "rstb", "y"), False),
               ("pfet", *FOLLOWER["xsource"], units, ("fg", "vf_p", "vdd"), False)],
-        "W": [("pfet_lvt", *FOLLOWER["xfollow"], units, ("dr", "sh", "fg"), True)],
-        "W2": [("pfet_lvt", *FOLLOWER["xshift"], units, ("sh", "sh", "y"), True)],
+        "W": segments(("pfet_lvt", *FOLLOWER["xfollow"], units, ("dr", "sh", "fg"), True)),
+        "W2": segments(("pfet_lvt", *FOLLOWER["xshift"], units, ("sh", "sh", "y"), True)),
     }
 
     # short banks share rows
     if units <= SPLIT_UNITS:
         half["N"] += half.pop("N2")
         half["W"] += half.pop("W2")
+
+    # A long tail gets a row of its own, so that the forward devices stay close to the axis.
+    if size["ntail"] > WIDE_TAIL:
+        axis["N0"] = axis.pop("N")
+        half = {"N0": [], **half}
     return {row: axis.get(row, []) for row in half}, half
 
 
@@ -383,17 +414,15 @@ class Columns:
         self.taken.append((snap(x), min(y0, y1), max(y0, y1)))
         return snap(x)
 
-    def place(self, low, high, y0, y1, prefer=None, bus=None, axis=None):
-        """x for a wire; bus, when given, holds the wires that cross the bus, which this one joins.
-        With axis, a second wire is placed as the mirror image of the first, and both x are returned."""
+    def place(self, low, high, y0, y1, prefer=None, axis=None):
+        """x for a wire. With axis, a second wire is placed as the mirror image of the first, and
+        both x are returned."""
         prefer = (low + high) / 2 if prefer is None else prefer
         steps = int((high - low) / 0.05 + 1e-6) + 1
         for x in sorted((snap(low + 0.05 * i) for i in range(steps)), key=lambda x: (abs(x - prefer), x)):
             both = [x] if axis is None else [x, snap(2 * axis - x)]
-            if all(self.free(u, min(y0, y1), max(y0, y1)) and (bus is None or bus.free(u, 0, 0)) for u in both):
+            if all(self.free(u, min(y0, y1), max(y0, y1)) for u in both):
                 for u in both:
-                    if bus is not None:
-                        bus.take(u, 0, 0)
                     self.take(u, y0, y1)
                 return x if axis is None else both
         raise RuntimeError(f"no free column between {low:.2f} and {high:.2f}")
@@ -416,12 +445,12 @@ def plate_length(members):
 
 
 def row_width(devices, gap, pads=1):
-    return sum(mos_width(d[2], d[3], pads) + gap for d in devices)
+    return sum(mos_width(d[2], d[3], pads, d[5]) + gap for d in devices)
 
 
 def axis_pads(axis, halves):
     """A lone device on the axis of a cell gets a gate pad at each end, so the two halves see the same."""
-    return 2 if len(axis) == 1 and any(halves) else 1
+    return 2 if len(axis) == 1 else 1
 
 
 def draw_block(lay, rows, arrays, pairs, x0):
@@ -435,7 +464,7 @@ def draw_block(lay, rows, arrays, pairs, x0):
         starts[row] = row_width(axis, ROW_GAP, axis_pads(axis, halves)) / 2 + 0.3 if axis else 1.0
     if floating:
         fronts = {row: mos_width(halves[0][0][2], halves[0][0][3]) for row, (_, halves) in rows.items()
-                  if halves[0][0][4][1] in floating}
+                  if halves[0] and halves[0][0][4][1] in floating}
         pad = max(starts[row] + width for row, width in fronts.items()) - PAD + 0.5
         starts.update({row: pad + PAD - 0.5 - width for row, width in fronts.items()})
         follower = rows["W"][1][0][0]
@@ -448,15 +477,18 @@ def draw_block(lay, rows, arrays, pairs, x0):
         outer = max((starts[row] + row_width(h, gap) for h in halves), default=middle / 2)
         reach = max(reach, outer + 1.0 + RING)
     for plates in arrays:
-        reach = max(reach, 0.7 + sum(plate_length(m) + PLATE_GAP for _, m in plates) + RING)
+        reach = max(reach, CORRIDOR + 0.7 + sum(plate_length(m) + PLATE_GAP for _, m in plates) + RING)
     named = {net for axis, halves in rows.values() for device in axis + sum(halves, []) for net in device[4]}
-    reach = max(reach, SPINE_PITCH * len(named) / 2 + 2.0)
+    reach = max(reach, CORRIDOR + SPINE_PITCH * len(named) / 2 + 2.0)
     xc = x0 + reach
     left, right = x0 + RING + 0.7, xc + reach - RING - 0.7
     lines = {net: xc + (pad if net in pairs.values() else -pad) for net in floating}
     reached = {net: [] for net in floating}
 
+    # the corridor along the axis is kept for the signal spines of the whole stack
     spines = Columns(SPINE_PITCH)
+    for step in range(int(2 * CORRIDOR / 0.4) + 1):
+        spines.take(xc - CORRIDOR + 0.4 * step, -1000, 1000)
     tracks = {}
     y = 0.0
     for row, (axis, halves) in rows.items():
@@ -476,9 +508,11 @@ def draw_block(lay, rows, arrays, pairs, x0):
         for sign, half in zip((-1, 1), halves):
             u = starts[row]
             for kind, w, l, count, nets, tie in half:
-                width = mos_width(l, count)
+                width = mos_width(l, count, 1, tie)
+                # a floating gate drain keeps its bar low, off the row's common drain height
+                own = None if nets[0] in floating else drain_at
                 pins += mos(lay, kind, w, l, count, xc + u if sign > 0 else xc - u - width, y, sign < 0, nets, tie,
-                            row[0] == "W", 1, drain_at)
+                            row[0] == "W", 1, own)
                 u += width + gap
 
         # taps, implant and well of the row; the first tap closes the ring
@@ -536,7 +570,7 @@ def draw_block(lay, rows, arrays, pairs, x0):
                 lay.rect("met2", x - DROP / 2, v - 0.165, x + DROP / 2, heights[name] + 0.19)
                 lay.cut("via2", x, heights[name], 0.2)
                 tracks.setdefault((name, heights[name]), []).append(x)
-        y = ceiling + 2.0
+        y = ceiling + ROW_CLEAR
 
     # ring sides and top, under the last channel
     for edge in (x0, xc + reach - RING):
@@ -549,7 +583,7 @@ def draw_block(lay, rows, arrays, pairs, x0):
     # its met2 line up through via2, any other plate a met4 wire from its contact
     cap_y = ceiling + CAP_CLEAR + 2.14
     for sign, plates in zip((-1, 1), arrays):
-        u = 0.7
+        u = CORRIDOR + 0.7
         for bottom, members in plates:
             length = plate_length(members)
             inner, outer = xc + sign * u, xc + sign * (u + length)
@@ -585,8 +619,13 @@ def draw_block(lay, rows, arrays, pairs, x0):
     return dict(x0=x0, xc=xc, reach=reach, tracks=tracks, spines=spines, pairs=pairs)
 
 
-def place_spines(block, shared, bus):
-    """An x for the met4 spine of each net that spans channels or leaves the block."""
+def signal(net):
+    """A stage net: a cell's output or a MIM unit's other plate, as against a cell's own nodes."""
+    return not any(part in net for part in (".sh", ".dr", ".vs", ".fg"))
+
+
+def place_spines(block, signals):
+    """An x for the met4 spine of each of the block's own nets that spans channels."""
     per_net = {}
     for (net, height), xs in block["tracks"].items():
         per_net.setdefault(net, []).append((height, xs))
@@ -595,87 +634,104 @@ def place_spines(block, shared, bus):
     partner = {n: p for p, n in block["pairs"].items()}
     for net, found in sorted(per_net.items(), key=lambda item: (-len(item[1]), item[0])):
         heights = [h for h, _ in found]
-        if len(heights) < 2 and net not in shared or net in partner:
+        if len(heights) < 2 or net in RAILS or net in signals or net in partner:
             continue
         xs = [x for _, group in found for x in group]
-        bottom = -1000 if net in shared else min(heights) - 0.2
-        crossing = bus if net in shared else None
         if net in block["pairs"]:
-            # p spine on the left half, its n partner mirrored on the right
-            ends = block["spines"].place(xc - reach + 1.5, xc - 0.5, bottom, max(heights) + 0.2, prefer=sum(xs) / len(xs),
-                                         bus=crossing, axis=xc)
+            ends = block["spines"].place(xc - reach + 1.5, xc - 0.5, min(heights) - 0.2, max(heights) + 0.2,
+                                         prefer=sum(xs) / len(xs), axis=xc)
             block["spine_at"][net], block["spine_at"][block["pairs"][net]] = ends
         else:
-            block["spine_at"][net] = block["spines"].place(xc - reach + 1.5, xc + reach - 1.5, bottom, max(heights) + 0.2,
-                                                           prefer=xc, bus=crossing)
+            block["spine_at"][net] = block["spines"].place(xc - reach + 1.5, xc + reach - 1.5, min(heights) - 0.2,
+                                                           max(heights) + 0.2, prefer=xc)
 
 
-def wire_block(lay, block, bus):
-    """The block's spines, down to the bus where the net leaves it, and its tracks."""
+def wire_block(lay, block, columns):
+    """The block's own spines and its tracks, each track out to its net's spine, or to the column
+    (corridor spine or rail) that columns gives for it."""
     for net, x in block["spine_at"].items():
-        heights = [h for n, h in block["tracks"] if n == net] + ([bus[net]] if net in bus else [])
+        heights = [h for n, h in block["tracks"] if n == net]
         lay.rect("met4", x - SPINE / 2, min(heights) - 0.2, x + SPINE / 2, max(heights) + 0.2)
         for height in heights:
             lay.cut("via3", x, height, 0.2)
     for (net, height), xs in block["tracks"].items():
-        xs = xs + ([block["spine_at"][net]] if net in block["spine_at"] else [])
+        xs = xs + [x for x in [block["spine_at"].get(net, columns.get(net))] if x is not None]
         lay.rect("met3", min(xs) - 0.3, height - TRACK / 2, max(max(xs) + 0.3, min(xs) + 0.7), height + TRACK / 2)
 
 
-def pack(spans):
-    """Track index for each net's span, so that spans on one track keep clear of each other."""
-    ends, index = [], {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in PORTS, item[1])):
-        for i, end in enumerate(ends):
-            if end + 1.0 < low:
-                ends[i], index[net] = high, i
-                break
-        else:
-            ends.append(high)
-            index[net] = len(ends) - 1
-    return index
-
 
 def build(path):
-    """Blocks of the gain stage and BP1 on the first row, BP2 mirrored under the bus."""
+    """Blocks stacked on one axis. Stage nets run on met4 spines in a corridor along the axis, so a
+    stage output reaches the cells it drives through the rows in between, and the bias lines,
+    resets and supplies run on met4 rails at the left edge of the stack."""
+    found = {name: (rows, arrays, pairs) for name, rows, arrays, pairs in blocks()}
+    reach = {name: draw_block(Layout(name), *found[name], 0.0)["reach"] for name in found}
     lay = Layout("lectune_core")
-    placed = []
-    x = 0.0
-    for name, rows, arrays, pairs in blocks():
-        if name == "xbp2.xa1":
-            x = 0.0
-        lay.row = 1 if name.startswith("xbp2") else 0
-        block = draw_block(lay, rows, arrays, pairs, x)
-        block["row"] = lay.row
-        placed.append((name, block))
-        x = block["xc"] + block["reach"] + 2.0
+    placed, transforms, cursor = [], {}, 0.0
+    for index, (name, flipped) in enumerate(STACK):
+        lay.row = index
+        first = len(lay.shapes)
+        block = draw_block(lay, *found[name], -reach[name])
+        ys = [v for shape in lay.shapes[first:] for v in (shape[3], shape[5])]
+        low, high = min(ys), max(ys)
+        transforms[index] = (-1, cursor + high) if flipped else (1, cursor - low)
+        cursor += high - low + BLOCK_GAP
+        block["row"] = index
+        placed.append(block)
 
-    # nets that leave a block run on the bus, each on a track that it may share with others
-    users = {}
-    for name, block in placed:
-        for net, _ in block["tracks"]:
-            users.setdefault(net, set()).add(name)
-    shared = {net for net, names in users.items() if len(names) > 1 or net in PORTS}
-    spans, crossing = {}, Columns(SPINE_PITCH)
-    for name, block in placed:
-        place_spines(block, shared, crossing)
-        for net, x in block["spine_at"].items():
-            if net in shared:
-                low, high = spans.get(net, (x, x))
-                spans[net] = (min(low, x), max(high, x))
-    index = pack(spans)
-    bus = {net: -1.8 - i * TRACK_PITCH for net, i in index.items()}
-    mirror = min(bus.values()) - 1.8
-    for name, block in placed:
-        lay.row = block["row"]
-        wire_block(lay, block, bus if block["row"] == 0 else {net: mirror - y for net, y in bus.items()})
+    def place(block, height):
+        sign, offset = transforms[block["row"]]
+        return sign * height + offset
+
+    # stage nets on the corridor, the n half a mirror of the p half
+    signals = {p: n for block in placed for p, n in block["pairs"].items() if signal(p)}
+    signals_both = set(signals) | set(signals.values())
+    spans = {}
+    for block in placed:
+        for net, height in block["tracks"]:
+            if net in signals:
+                spans.setdefault(net, []).append(place(block, height))
+    corridor, at = Columns(CORRIDOR_PITCH), {}
     lay.row = None
-    for net, (low, high) in spans.items():
-        lay.rect("met3", low - 0.3, bus[net] - TRACK / 2, max(high + 0.3, low + 0.7), bus[net] + TRACK / 2)
-        if net in PORTS:
-            lay.label(net, low, bus[net])
-    assert set(PORTS) <= set(spans), f"ports not drawn: {set(PORTS) - set(spans)}"
-    lay.write(path, {1: mirror})
+    for net, heights in sorted(spans.items(), key=lambda item: (min(item[1]), item[0])):
+        x = corridor.place(-CORRIDOR, -AXIS_CLEAR, min(heights) - 0.2, max(heights) + 0.2, prefer=0)
+        at[net], at[signals[net]] = x, -x
+        if len(set(heights)) == 1:
+            continue
+        for side in (x, -x):
+            lay.rect("met4", side - SPINE / 2, min(heights) - 0.2, side + SPINE / 2, max(heights) + 0.2)
+            for height in heights:
+                lay.cut("via3", side, height, 0.2)
+
+    # the other shared nets on rails at the left edge
+    edge = max(block["reach"] for block in placed)
+    rails = {net: -(edge + 1.5 + i * SPINE_PITCH) for i, net in enumerate(RAILS)}
+    heights = {}
+    for block in placed:
+        for net, height in block["tracks"]:
+            if net in rails:
+                heights.setdefault(net, []).append(place(block, height))
+    for net, ys in heights.items():
+        x = rails[net]
+        lay.rect("met4", x - SPINE / 2, min(ys) - 0.2, x + SPINE / 2, max(ys) + 0.2)
+        for y in ys:
+            lay.cut("via3", x, y, 0.2)
+
+    for block in placed:
+        place_spines(block, signals_both)
+        lay.row = block["row"]
+        wire_block(lay, block, {**at, **rails})
+
+    # port labels on the tracks, at the spine or rail
+    lay.row = None
+    labelled = set()
+    for block in placed:
+        for net, height in block["tracks"]:
+            if net in PORTS and net not in labelled:
+                labelled.add(net)
+                lay.label(net, at.get(net, rails.get(net)), place(block, height))
+    assert set(PORTS) <= labelled, f"ports not drawn: {set(PORTS) - labelled}"
+    lay.write(path, transforms)
 
 
 def snapshot(gds, png):
