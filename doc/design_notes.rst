@@ -555,3 +555,15 @@ named.
    12.5 dB at ss_hot, code 15. The drawn core's wiring (66 to 145 fF on each stage
    output, 29 to 54 fF on each floating gate) is the cause; signoff/pending carries it
    as core_extracted.
+
+``make noise-contrib`` and ``make noise-schematic`` (commit 0473340)
+   The noise row on the schematic read 17.8 to 45.0 nV/rtHz over the corners and end
+   codes, worst at ff_hot, code 0. There BP1 gives 56% of the noise power, BP2 28% and
+   the gain stage 15.5%; the largest devices are BP1's A1 forward NMOS at 13.4 nV/rtHz
+   each, referred to the input, with under 1% of flicker.
+
+``make bias-bench`` and ``make buffer-bench`` (commit 0473340)
+   bias_ok rises 137 to 204 ns after en over the five corners and both end codes, and
+   the block draws under 1 nA with en low at tt. The buffer loses 1.17 to 1.37 dB, its
+   pole lies at 317 MHz or above, and its sink keeps 196 mV at the trough of a 50 mV
+   tone at ss_cold (456 to 1,071 mV elsewhere).

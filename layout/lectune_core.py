@@ -752,7 +752,8 @@ def snapshot(gds, png):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, 1200, 500)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, 600, min(1600, round(600 * box.height() / box.width())))
 
 
 def main():

@@ -167,6 +167,11 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   floating gate (`make gain-bench`), and that is most of the shortfall.
 - Rejection (same run): 17.9 dB at 4x and 17.7 dB at a quarter, both at ff_hot [15 dB].
 - Noise (same run): 45.0 nV/rtHz at ff_hot, code 0 [48 nV/rtHz]; 30.7 at tt, code 0.
+  `make noise-schematic` (commit 0473340) read the same ten figures. At ff_hot, code 0
+  BP1 gives 56% of the noise power, BP2 28% and the gain stage 15.5%, led by BP1's A1
+  forward NMOS at 13.4 nV/rtHz each, nearly all of it thermal (`make noise-contrib`,
+  commit 0473340). The gain stage closes at about 2.9 rather than 4, so it divides the
+  bandpass stages' noise less than the plan's budget assumed.
 - THD (same run): 0.54% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 297 mV at
   the trough there [150 mV].
 - Supply power at code 15, tt (same run): 0.772 mW [0.85 mW].
