@@ -329,10 +329,14 @@ Cause
    line's current density.
 
 Fix
-   ntail = 3 and wider forward devices in the one-cell bench (NMOS 30/0.5,
-   PMOS 48/1.5): the tail keeps 108 mV there. The bandpass stage's tuned
-   cells run ntail = 4 with NMOS 16/0.5 and PMOS 32/1, where their tails
-   keep 0.20 V (bandpass_tb, ss_cold, code 15).
+   Partial. ntail = 3 with NMOS 30/0.5 and PMOS 48/1.5 keeps 108 mV on the
+   tail, but that cell tunes too little for the range. The bandpass stage's
+   tuned cells run ntail = 4 with NMOS 16/0.5 and PMOS 32/1, where the tail
+   keeps 65 mV at ss_cold, code 15 (``make cell-bench`` with A1's sizes);
+   NMOS widths of 24 and 32 um gave 79 and 88 mV in the same bench. Every row
+   of the specification is met at ss_cold, so the shortfall is left open
+   (signoff/pending, cell_margins); a wider tail unit with a matching bias
+   diode would lower its Vdsat.
 
 Open-loop gain short at ff_hot
 ------------------------------
@@ -348,8 +352,8 @@ Cause
    same 34.4 dB and 25 MHz of bandwidth at ss_hot, code 15).
 
 Fix
-   Partial: PMOS L = 1.5 um in the one-cell bench, 36.3 dB or more at every
-   other corner. The gain that counts is the loop gain, which the gate
+   Partial. A1's sizes (PMOS L = 1 um) read 32.8 dB at ff_hot, code 0 and
+   35.0 to 37.2 dB elsewhere (``make cell-bench``). The gain that counts is the loop gain, which the gate
    capacitance on the floating gate lowers more than the open-loop gain
    does (A1 closes at 2.3 to 3.5 dB against the drawn 6 dB), so C2 is set
    against A1's measured gain. Left open.
@@ -498,9 +502,9 @@ Symptom
    (whole signoff run).
 
 Cause
-   Mismatch lowers a tuned cell's lower corner to about 0.22 MHz (``make
+   Mismatch lowers a tuned cell's lower corner to about 0.25 MHz (``make
    cell-bench``, seed 6), so a release offset decays with a time constant
-   near 0.7 us.
+   near 0.6 us.
 
 Fix
    The ac, noise, thd and function benches run their power-up transient to
@@ -535,12 +539,12 @@ named.
    The start-up bench at ff_hot with 1.62 V read 5.5 mV. The run with the sequencer
    forced to wake in its released state is not built (signoff/pending, forced_wake).
 
-``make cell-bench`` (commit 02e84fe)
-   f_L 0.22 to 0.36 MHz over the five corners, ff_hot at 1.62 V and the eight seeds;
-   every device's margin at or above its need, least 105 mV on the shifter at ff_hot
-   with 1.62 V; open-loop gain 34.4 to 34.5 dB at ff_hot and ff_hot with 1.62 V, code 0,
-   short of the plan's 36 dB (note "Open-loop gain short at ff_hot"), and 36.3 to
-   37.9 dB elsewhere.
+``make cell-bench`` (commit 393cded, the bench's cell set to A1's sizes)
+   f_L 0.25 to 0.41 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
+   Every device keeps its margin at every run except the tail at ss_cold, code 15
+   (65 mV against 100 mV); the shifter keeps 105 mV at ff_hot with 1.62 V. Open-loop
+   gain 32.8 dB at ff_hot, code 0, 35.0 to 35.6 dB at the other code-0 runs and 35.4
+   to 37.2 dB at code 15, against the plan's 36 dB; A1 closes at 3.5 to 4.3 dB.
 
 ``make gain-bench`` (commit 02e84fe)
    Gain 8.5 to 9.6 dB against the drawn 12 dB, upper corner 116 to 197 MHz, lower

@@ -164,9 +164,10 @@ further cases held. The second cut answers them.
      - lvt forward PMOS, and one starved PMOS follower with a matched
        diode shifter on vf_n and a matched I_f source from vf_p onto the
        floating gate.
-     - ``make cell-bench`` (margins of at least 100 mV, 150 mV for the
-       shifter's sink and the source; f_L 0.22 to 0.36 MHz over the corners and
-       seeds), and every row at ss_cold in the whole signoff run on commit 02e84fe.
+     - ``make cell-bench`` with A1's sizes: f_L 0.25 to 0.41 MHz over the
+       corners and seeds, every margin at or above its need except the tail
+       at ss_cold, code 15 (65 mV against 100 mV, open in signoff/pending),
+       and every row at ss_cold in the whole signoff run on commit 02e84fe.
    * - R13
      - Noise at code 0 cannot close with the tuned cells in front.
      - blocker

@@ -4,7 +4,7 @@
 * virtual rails vsn and vsp are AC grounds for the differential signal.
 
 .subckt lectune_cspfg fgp fgn outp outn vn en_n vf_n vf_p rst rstb vdd vss
-+ ntail=3 wn=30 wp=48 linv=0.5 lp=1.5 nf=1 wsw=8
++ ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=1 wsw=8
 
 * tails
 xtail vsn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias line unit

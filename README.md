@@ -177,10 +177,13 @@ Each figure names the run that made it; the plan's budget follows in brackets.
 - Supply power at code 15, tt (same run): 0.772 mW [0.85 mW].
 - Start-up (same run): 8.3 mV worst over the corners and 22.8 mV over the mismatch
   samples [25 mV]; ready rises 0.37 to 0.71 us after en [0.8 us].
-- One tuned cell (`make cell-bench` on 02e84fe): f_L 0.22 to 0.36 MHz over the corners
-  and seeds [0.2 to 0.6]; least Vds margin 105 mV (the shifter, ff_hot at 1.62 V)
-  [100 mV]; open-loop gain 34.4 dB at ff_hot, code 0 [36 dB], 36.3 dB or more elsewhere;
-  V_FG - V_out -47 to +14 mV over the seeds.
+- One tuned cell, sized as A1 (`make cell-bench` on 393cded with the bench's cell set to
+  A1's sizes): f_L 0.25 to 0.41 MHz over the corners and seeds [0.2 to 0.6]; Vds margin
+  105 mV or more for every device at every run [100 mV] except the tail at ss_cold,
+  code 15, which keeps 65 mV; open-loop gain 32.8 dB at ff_hot, code 0 and 35.0 to
+  35.6 dB at the other code-0 runs [36 dB], 35.4 to 37.2 dB at code 15; A1 closes at
+  3.5 to 4.3 dB against its drawn 6 dB; V_FG - V_out -47 to +14 mV over the seeds. These
+  misses stand in signoff/pending as cell_margins.
 - CPU time of the whole signoff run (same run, 8 cores, other simulations sharing the
   machine): 3,148 s of user time in 8 min 15 s of wall time, faults included; the run
   times summed from its logs (each run.log against its run.sp) come to 3,401 s [5,000 s].
