@@ -553,12 +553,14 @@ named.
    to 2.1 against 1.5: at the tail's ss_cold headroom the forward devices' gate
    capacitance cannot shrink further.
 
-``make ac-extracted`` (commit 02e84fe)
-   The ac bench on the extracted core: 10.8 MHz and 12.6 dB at tt, code 0; 46.0 MHz
-   and 10.8 dB at tt, code 15; 13.2 MHz and 10.4 dB at ff_cold, code 0; 39.4 MHz and
-   12.5 dB at ss_hot, code 15. The drawn core's wiring (66 to 145 fF on each stage
-   output, 29 to 54 fF on each floating gate) is the cause; signoff/pending carries it
-   as core_extracted.
+``make ac-extracted`` (commit b3ffe1b)
+   The ac bench on the extracted core: 12.5 MHz and 12.9 dB at tt, code 0; 52.9 MHz
+   and 11.3 dB at tt, code 15; 15.4 MHz and 10.6 dB at ff_cold, code 0; 44.8 MHz and
+   13.2 dB at ss_hot, code 15. The drawn core's wiring (34 to 79 fF on each stage
+   output, 19 to 40 fF on each floating gate) is the cause; signoff/pending carries it
+   as core_extracted. The first drawing, with every net on a track of its own across a
+   464 um wide block, carried 66 to 145 fF and 29 to 54 fF and read 39.4 MHz at ss_hot,
+   code 15 (same target on commit 02e84fe); see the note below.
 
 ``make noise-contrib`` and ``make noise-schematic`` (commit 0473340)
    The noise row on the schematic read 17.8 to 45.0 nV/rtHz over the corners and end
@@ -571,3 +573,24 @@ named.
    the block draws under 1 nA with en low at tt. The buffer loses 1.17 to 1.37 dB, its
    pole lies at 317 MHz or above, and its sink keeps 196 mV at the trough of a 50 mV
    tone at ss_cold (456 to 1,071 mV elsewhere).
+
+Wiring capacitance of the drawn core
+------------------------------------
+
+Symptom
+   The whole chain on the first drawing of the core read 46.0 MHz at tt, code 15
+   against 71.5 MHz on the schematic, and 39.4 MHz at ss_hot (``make ac-extracted``).
+   The extracted netlist held 66 to 145 fF on every stage output and 29 to 54 fF on
+   every floating gate.
+
+Cause
+   Every net ran on a track of its own across a 464 um wide block, and each A3's
+   twelve follower units sit in wells tied to their floating gates and outputs.
+
+Fix
+   Partial. The blocks now sit in one stack on a shared axis with the stage nets on
+   short met4 spines beside it: 34 to 79 fF and 19 to 40 fF, 44.8 MHz at ss_hot,
+   code 15. Each block is still about 45 um tall with its MIM units in one row a
+   half, so a stage net keeps some 120 um of spine; more compact cells, with the MIM
+   units beside their devices, are the next step, and the rows stay judged on the
+   schematic until then.

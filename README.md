@@ -75,7 +75,7 @@ loads, from power-up at every corner. "Worst" is signoff's judged figure.
 Both planted circuit faults are counted by signoff's faults check in the same run: the
 feedback current cut tenfold fails `settling` (the rail), and the ring held off fails
 `function_typical`. `signoff run signoff/lectune_core.toml` gives SIGNOFF PASS for the
-drawn core: Magic and KLayout DRC clean, netgen LVS match, 57,329 um2, and the planted
+drawn core: Magic and KLayout DRC clean, netgen LVS match, 54,272 um2, and the planted
 layout fault (a C1 unit moved onto the dummy's plate) caught by LVS.
 
 Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz):
@@ -88,11 +88,11 @@ Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz)
 | ff_cold | 21.4 / 88.9 | 14.7 / 13.0 | 27.3 / 22.2 |
 | ff_hot | 16.3 / 68.2 | 12.7 / 11.2 | 45.0 / 36.3 |
 
-On the extracted core the whole chain runs far slower (`make ac-extracted`, the same
-ac bench with the core's layout key, commit 02e84fe): centres of 13.2 MHz at ff_cold,
-code 0, 39.4 MHz at ss_hot, code 15, and 10.8 and 46.0 MHz at tt, with peak gains of
-10.4 to 12.6 dB. The drawn core carries 66 to 145 fF of wiring on every stage output
-and 29 to 54 fF on every floating gate, against estimates of 2 to 5 fF, so
+On the extracted core the whole chain runs slower (`make ac-extracted`, the same ac
+bench with the core's layout key, commit b3ffe1b): centres of 15.4 MHz at ff_cold,
+code 0, 44.8 MHz at ss_hot, code 15, and 12.5 and 52.9 MHz at tt, with peak gains of
+10.6 to 13.2 dB. The drawn core carries 34 to 79 fF of wiring on every stage output and
+19 to 40 fF on every floating gate, against estimates of 2 to 5 fF, so
 centre_reaches_50 would miss there. That is why the rows are still judged on the
 schematic; signoff/pending carries it as core_extracted.
 
