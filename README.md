@@ -3,9 +3,9 @@
 lectune is a tunable IF bandpass filter for a low-IF receiver, on SKY130 at 1.8 V.
 A 4-bit bias code moves its centre, which the specification asks to reach 25 MHz at
 code 0 and 50 MHz at code 15. It is built from current-starved pseudo-floating-gate
-(CSPFG) inverters: each inverter's floating input is held at its trip point by a
-starved, level-shifted class-AB follower pair, so no stage needs a common-mode loop
-and every stage's gain is a ratio of MIM capacitors.
+(CSPFG) inverters: each inverter's floating input is held at its output's level by one
+starved, level-shifted PMOS follower, so no stage needs a common-mode loop and every
+stage's gain is a ratio of MIM capacitors.
 
 This is the second transistor cut: every analog block is hand-written SPICE on the
 kit's devices, the start-up sequencer is synthesised SystemVerilog acting as the kit's
