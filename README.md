@@ -187,8 +187,14 @@ Each figure names the run that made it; the plan's budget follows in brackets.
 - CPU time of the whole signoff run (same run, 8 cores, other simulations sharing the
   machine): 3,148 s of user time in 8 min 15 s of wall time, faults included; the run
   times summed from its logs (each run.log against its run.sp) come to 3,401 s [5,000 s].
-- Whole CI: `.ci/run` on a clean clone of 2199761 with an empty HOME took 8 min 20 s of
-  wall time and 3,170 s of user time on 8 cores, with another layout job sharing the
-  machine; both configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN
-  for lectune) and 193 tests passed. Spread over two cores that CPU time comes to
-  about 27 minutes, an estimate that was not run [120 minutes].
+  The start-up bench takes the largest share (13 runs, 1,304 s in the CI run below),
+  then ac (22 runs, 1,055 s) and function (10 runs, 583 s).
+- Whole CI: `.ci/run` on a clean clone of c608012 with an empty HOME took 10 min 31 s of
+  wall time and 4,147 s of user time on an otherwise idle 8-core machine; both
+  configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune)
+  and 194 tests passed. Its signoff runs summed to 4,196 s from their logs. The same
+  script on 2199761, with the same simulations and a layout job sharing the machine,
+  took 8 min 20 s and 3,170 s; why the later run took 31% more CPU time for the same
+  simulations was not looked into.
+  Spread over two cores 4,147 s comes to about 35 minutes, an estimate that was not run
+  [120 minutes].
