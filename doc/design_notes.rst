@@ -594,3 +594,46 @@ Fix
    half, so a stage net keeps some 120 um of spine; more compact cells, with the MIM
    units beside their devices, are the next step, and the rows stay judged on the
    schematic until then.
+
+Bench and layout failures of the second cut
+===========================================
+
+Noise plot not found
+   Symptom: the noise bench stopped with "no such plot named noise1" once the
+   centre was read from a second, finer .ac. Cause: the plot names depend on
+   what ran before. Fix: the bench reads the noise plot as the current plot.
+
+Figures moved to a post script
+   Symptom: ``make response`` found no centre in run.log after the ac bench's
+   figures moved to scripts/passband.py, whose output goes to post.log. Fix:
+   response.py computes the figures from response.dat with the same code.
+
+Stage nodes missing on the extracted core
+   Symptom: every whole-chain bench stopped with 'RHS "v(xtop.xcore.xgain.fgp)..."
+   invalid' when the core's extraction was simulated. Cause: the extraction is one
+   flat subcircuit whose nets read xgain_fgp, not xgain.fgp. Fix:
+   scripts/stage_nodes.py names the list for the core that the run holds, and the
+   benches take it from a staged copy of their deck.
+
+Variable block broke the unseeded .op
+   Symptom: ``make ac-seeding`` would refuse the deck with two control blocks once
+   the harness carried the stage-node list. Fix: scripts/unseeded_op.py keeps
+   blocks that only set variables and replaces the one that runs the bench.
+
+LVS refused the estimated wire loads
+   Symptom: LVS of the drawn core failed on "ideal elements" although netgen
+   matched every device. Cause: the schematic's cwire capacitors are estimates
+   that the extraction replaces. Fix: ``make layout-gds`` writes the core's
+   schematic without them for LVS; the simulated schematic keeps them.
+
+DRC of the first drawing
+   Symptom: nsdm and psdm spacing, LU.3, licon, mcon and li errors at the guard
+   ring corners, met4 spacing and vt_n shorted to en_n (Magic and KLayout DRC,
+   netgen LVS). Causes: an implant per device with gaps under 0.38 um, a tap
+   strip whose contact count went negative on mirrored devices, overlapping side
+   and end tap strips, and two mirrored rows' spines at the same bus column.
+   Fix: one implant per row, taps sorted by x, side strips only between the end
+   strips, and one shared column list for every wire that crosses the bus. In
+   the compact drawing, too-small single-track spines, 0.78 um tied wells and a
+   short met1 end at the taps were fixed the same way (met4 area, nwell.1,
+   met1.4).

@@ -60,8 +60,10 @@ sequence.
        between the end codes, and BP2's output carries a dummy of 4.5 units,
        the drawn input of a bandpass stage.
      - ``make bandpass-bench``: one stage loaded by a second stage, reading
-       w1 at A1's output and w3 at A3's, at both end codes. Its runs at the
-       five corners read w3/w1 of 0.93 to 1.20.
+       w1 at A1's output and w3 at A3's, at both end codes. On commit 393cded
+       it read w3/w1 of 1.14 and 1.02 at tt and 1.10 and 0.95 at ss_hot (codes
+       0 and 15); earlier runs of the same bench at all five corners, on a copy
+       of the cell with the follower-count fix, read 0.93 to 1.20.
    * - R6
      - The peak-gain budget left out its own pole and loop-gain losses.
      - major
