@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib noise-schematic ac-seeding clean
+.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib noise-schematic ac-seeding core-extracted clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -18,12 +18,12 @@ deps:
 test: deps sequencer
 	$(PYTHON) -m pytest -q tests
 
-signoff: sequencer layout-gds
+signoff: sequencer core-extracted
 	signoff run signoff/lectune_core.toml
 	signoff run signoff/lectune.toml
 
 # whole chain at the typical corner and one code, as a PNG
-response: deps sequencer
+response: deps sequencer core-extracted
 	$(PYTHON) scripts/response.py --code $(CODE)
 
 clean:
@@ -85,31 +85,24 @@ buffer-bench:
 
 # every device's noise at the centre, referred to the input, at the worst corner of the
 # whole signoff run (ff_hot, code 0): each block's share, then each device with its thermal
-# and flicker parts. signoff sim exits 1 when a row misses; the listing then checks the
-# run's own output.
+# and flicker parts. It runs on the schematic, whose devices keep their block's name. signoff
+# sim exits 1 when a row misses; the listing then checks the run's own output.
 NOISE_RUN = build/signoff/lectune.sim.noise/spec/noise
-noise-contrib: sequencer
-	signoff sim signoff/lectune.toml noise --corner ff_hot --at code=0 --samples 0 || test $$? -eq 1
+noise-contrib: sequencer core-extracted
+	signoff sim signoff/lectune.toml noise --schematic --corner ff_hot --at code=0 --samples 0 || test $$? -eq 1
 	$(PYTHON) scripts/noise_contrib.py $(NOISE_RUN)/ff_hot_code_0*/noise_contrib.raw --depth 3
 
 # the noise row on the schematic at every corner and both end codes (signoff sim prints each
 # run's figure and the row's verdict)
-noise-schematic: sequencer
+noise-schematic: sequencer core-extracted
 	signoff sim signoff/lectune.toml noise --schematic --samples 0 --out build/noise-schematic
 
-# the whole chain's ac bench on the extracted core at the corners that bound the range, from
-# a copy of the configuration with the core's layout key; its figures are recorded, not judged
-EXTRACTED_CONFIG = build/extracted/lectune_extracted.toml
-.PHONY: ac-extracted
-ac-extracted: sequencer layout-gds
-	mkdir -p build/extracted
-	sed 's#^name = "lectune_core"$$#name = "lectune_core"\nlayout = "build/layout/lectune_core.gds"#' \
-	  signoff/lectune.toml > $(EXTRACTED_CONFIG)
-	grep -q '^layout = "build/layout/lectune_core.gds"$$' $(EXTRACTED_CONFIG)
-	for run in tt:0 tt:15 ff_cold:0 ss_hot:15; do \
-	  signoff sim $(EXTRACTED_CONFIG) ac --corner $${run%%:*} --at code=$${run#*:} --samples 0 \
-	    --out build/extracted/ac_$${run%%:*}_$${run#*:} | grep -E '^ac ' || exit 1; \
-	done
+# the core's extraction by signoff (the drawn core's own configuration), with each bank's
+# parallel units merged into one device, which the whole-chain benches simulate
+.PHONY: core-extracted
+core-extracted: layout-gds
+	signoff extract signoff/lectune_core.toml lectune_core
+	$(PYTHON) scripts/merge_devices.py build/extracted/lectune_core.spice build/extracted/lectune_core_merged.spice
 
 # whole chain at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
@@ -118,7 +111,7 @@ crossings: sequencer
 
 # the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)
 AC_RUN = build/signoff/lectune.sim.ac/spec/ac
-ac-seeding: sequencer
+ac-seeding: sequencer core-extracted
 	signoff sim signoff/lectune.toml ac --corner tt --at code=0 --samples 0 || test $$? -eq 1
 	cd $(AC_RUN)/tt_code_0*/ && \
 	  grep -E '^op_(rst[123]|ready)_v = [-+0-9.eE]+$$' run.log && \

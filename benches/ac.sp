@@ -44,7 +44,7 @@ else
   if $?stagenodes
     * transient from power-up
     save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-    tran 1n 4u
+    tran 1n 5u
     let tranend = vector($stagecount)
     let k = 0
     foreach node $stagenodes

@@ -12,6 +12,19 @@ vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})
 ven en 0 dc {vdd} pwl(0 0 {0.2u*(1-en_tied)+1p*en_tied} 0 {0.201u*(1-en_tied)+0.1u*en_tied} {vdd})
 iiref iref 0 dc 10u pwl(0 0 0.1u 10u)
 
+* wake_released=1 forces the sequencer's flip-flops into the released state (late and
+* early high, phase low) while the supply ramps, and lets go at 80 ns; a crossing run
+* outside CI. Each current holds one side of a slave latch.
+.param wake_released=0
+ifwake_late_q 0 xtop.xseq.x_24_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_late_qb xtop.xseq.x_24_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_early_q 0 xtop.xseq.x_23_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_early_qb xtop.xseq.x_23_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase1_q xtop.xseq.x_22_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase1_qb 0 xtop.xseq.x_22_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase0_q xtop.xseq.x_21_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase0_qb 0 xtop.xseq.x_21_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+
 * code bits
 vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
 vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}

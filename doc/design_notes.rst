@@ -511,6 +511,23 @@ Fix
    4 us before the checked .op; the six samples then read 0.04 to 2.3 mV
    (signoff sim ac at tt, code 0, six samples).
 
+Mismatch sample slow to settle on the extracted core
+----------------------------------------------------
+
+Symptom
+   Once the benches simulated the extracted core, sample 6 at tt read 5.6 mV
+   (code 0) and 5.5 mV (code 15) between the seeded .op and the transient at
+   4 us, again at BP1's A1 output, and ff_hot read 3.3 to 4.1 mV (whole signoff
+   run).
+
+Cause
+   The floating gates' wiring lowers A1's lower corner a little further, and at
+   ff_hot A1's output still moved by 3.7 mV between 4 us and its final level,
+   which it reached by 6 us (a 10 us transient of the same run).
+
+Fix
+   The power-up transient runs to 5 us in the same four benches.
+
 Runs outside CI
 ===============
 
@@ -536,8 +553,18 @@ named.
    en tied to the supply, ff_hot, code 15    68.2        11.2       28.7 / 17.7
    ========================================  ==========  =========  ================
 
-   The start-up bench at ff_hot with 1.62 V read 5.5 mV. The run with the sequencer
-   forced to wake in its released state is not built (signoff/pending, forced_wake).
+   The start-up bench at ff_hot with 1.62 V read 5.5 mV.
+
+``make crossings`` forced_wake (circuit of commit 9486ecd)
+   The start-up bench with en tied to the ramping supply and the sequencer's four
+   flip-flops held in the released state by bench currents into their slave latches
+   until 80 ns (``wake_released=1`` in the harness). ready read 1.28 V (ss_cold) and
+   1.56 V (ff_hot) at 79 ns, so the released state was in place while the supply
+   ramped. The asynchronous reset on bias_ok cleared it as soon as the bench let go
+   (ready under 4 mV from 85 to 150 ns), the sequence then ran from its start, and
+   ready rose 0.58 us (ss_cold) and 0.31 us (ff_hot) after the ramp ended. Every
+   stage settled within 13.0 mV (ss_cold) and 14.5 mV (ff_hot) of its final level
+   2 us after enable, both end codes, against 50 mV.
 
 ``make cell-bench`` (commit 393cded, the bench's cell set to A1's sizes)
    f_L 0.25 to 0.41 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
@@ -553,14 +580,12 @@ named.
    to 2.1 against 1.5: at the tail's ss_cold headroom the forward devices' gate
    capacitance cannot shrink further.
 
-``make ac-extracted`` (commit b3ffe1b)
-   The ac bench on the extracted core: 12.5 MHz and 12.9 dB at tt, code 0; 52.9 MHz
-   and 11.3 dB at tt, code 15; 15.4 MHz and 10.6 dB at ff_cold, code 0; 44.8 MHz and
-   13.2 dB at ss_hot, code 15. The drawn core's wiring (34 to 79 fF on each stage
-   output, 19 to 40 fF on each floating gate) is the cause; signoff/pending carries it
-   as core_extracted. The first drawing, with every net on a track of its own across a
-   464 um wide block, carried 66 to 145 fF and 29 to 54 fF and read 39.4 MHz at ss_hot,
-   code 15 (same target on commit 02e84fe); see the note below.
+The ac bench on the extracted core (commit b3ffe1b, before the rows moved to it)
+   12.5 MHz and 12.9 dB at tt, code 0; 52.9 MHz and 11.3 dB at tt, code 15; 15.4 MHz
+   and 10.6 dB at ff_cold, code 0; 44.8 MHz and 13.2 dB at ss_hot, code 15. The
+   drawn core's wiring (34 to 79 fF on each stage output, 19 to 40 fF on each
+   floating gate) is the cause; see the notes below. signoff/lectune.toml now
+   simulates the extraction in every bench, so this target is gone.
 
 ``make noise-contrib`` and ``make noise-schematic`` (commit 0473340)
    The noise row on the schematic read 17.8 to 45.0 nV/rtHz over the corners and end
@@ -579,7 +604,8 @@ Wiring capacitance of the drawn core
 
 Symptom
    The whole chain on the first drawing of the core read 46.0 MHz at tt, code 15
-   against 71.5 MHz on the schematic, and 39.4 MHz at ss_hot (``make ac-extracted``).
+   against 71.5 MHz on the schematic, and 39.4 MHz at ss_hot (ac bench on the
+   extraction).
    The extracted netlist held 66 to 145 fF on every stage output and 29 to 54 fF on
    every floating gate.
 
@@ -591,9 +617,57 @@ Fix
    Partial. The blocks now sit in one stack on a shared axis with the stage nets on
    short met4 spines beside it: 34 to 79 fF and 19 to 40 fF, 44.8 MHz at ss_hot,
    code 15. Each block is still about 45 um tall with its MIM units in one row a
-   half, so a stage net keeps some 120 um of spine; more compact cells, with the MIM
-   units beside their devices, are the next step, and the rows stay judged on the
-   schematic until then.
+   half, so a stage net keeps some 120 um of spine. The third attempt, below, kept
+   this drawing and re-centred the circuit on its extraction.
+
+Peak gain and range lost on the extracted core
+----------------------------------------------
+
+Symptom
+   On the compact drawing the whole chain read 6.8 dB of peak gain at ff_hot, code
+   15 and 7.7 dB at ff_hot, code 0, with 12.6 dB of rejection at a quarter of the
+   centre there, and 44.8 MHz at ss_hot, code 15. The schematic read 11.2, 12.7,
+   17.8 dB and 57.9 MHz (``signoff sim`` ac on the extraction of commit 9486ecd).
+
+Cause
+   Each floating gate carries 19 to 40 fF of wiring and a few fF of coupling to its
+   own output, so every cell closes lower. At ff_hot, code 15 A1 gave 3.0 dB at
+   1 MHz against 4.0 dB on the schematic, each bandpass stage lost about 2 dB, and
+   C2 = C3/k no longer matched A1's gain, so the low band leaked past the
+   cancellation. The 34 to 79 fF on every stage output slowed every pole by about
+   a quarter.
+
+Fix
+   The circuit is sized against the extraction. We first added units to the
+   extracted netlist itself and ran the ac bench at the corners that bound each
+   row: tuned tails of five units reached 50.1 MHz at ss_hot, six units 54.5 MHz
+   with code 0 at 21.2 MHz at ff_cold. Eight input units on the gain stage lifted
+   ff_hot, code 15 from 5.9 to 10.5 dB. C2 of 2.05 units over-cancelled at ss_hot
+   (low band 13.2 dB under the peak) and 1.8 units balanced both ends. The drawn
+   core now has six tail units in A1 and A3, a gain stage of 8:1 on 40 tail units
+   (100 uA) and C2 of 1.8 units, and the schematic carries the extracted wire
+   loads. The whole signoff run judges every row on this extraction (README).
+   The price is the tuned tail's headroom at ss_cold, code 15 (signoff/pending,
+   cell_margins) and 0.92 mW at tt, code 15.
+
+Extracted core slow to simulate
+-------------------------------
+
+Symptom
+   The ac bench at ff_hot, code 15 took 96 s of CPU on the extracted core against
+   21 s on the schematic, which would have put the whole signoff run far over its
+   5,000 s.
+
+Cause
+   Magic writes each unit of a bank as a device of its own: 688 transistors where
+   the schematic has 146 instances with m.
+
+Fix
+   scripts/merge_devices.py merges parallel units (same model, size, gate, bulk and
+   source and drain nets) into one device with m and their mean diffusion areas.
+   The same run took 37 s and gave the same figures to four digits (centre
+   61.026 MHz, peak 10.552 dB, both netlists). ``make core-extracted`` writes the
+   merged netlist that signoff/lectune.toml names.
 
 Bench and layout failures of the second cut
 ===========================================

@@ -122,8 +122,10 @@ sequence.
      - bias_en is en itself, and the sequencer's asynchronous reset is held
        until bias_ok rises, which needs the reference current and the
        wideband lines at half their current. The ring starts on bias_ok.
-     - The run with the counter forced to wake released is not built yet and
-       stands in signoff/pending.
+     - ``make crossings`` (forced_wake): the counter held released while the
+       supply ramps is cleared by the reset once the hold ends, and the chain
+       settles within 14.5 mV at ss_cold and ff_hot (design notes, runs
+       outside CI).
    * - S2
      - The rows bound on extracted transistors are judged on the schematic,
        so layout capacitance could move the centre unseen.
@@ -131,10 +133,9 @@ sequence.
      - A configuration of kind analog for lectune_core runs the ac and noise
        rows on the extracted netlist once the core is drawn.
      - The core is drawn and passes DRC and LVS in its own configuration
-       (signoff/lectune_core.toml). ``make ac-extracted`` runs the whole
-       chain's ac bench on its extraction, which misses the centre rows, so
-       the rows are still judged on the schematic and core_extracted stands
-       in signoff/pending with those figures.
+       (signoff/lectune_core.toml), and signoff/lectune.toml simulates its
+       extraction in every bench, so every row is judged on extracted
+       transistors. ``make noise-schematic`` gives the schematic's noise.
    * - S3
      - Start-up is checked at one code, while the tuned lines settle eight
        times slower at code 0 than at code 15.

@@ -11,10 +11,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # lectune_cspfg instances, as lectune_gain.spice and lectune_bandpass.spice size them
 # (nf is the number of follower units)
 CELLS = {
-    "xgain.xamp": dict(ntail=32, wn=20, wp=24, linv=0.5, lp=0.5, nf=1, wsw=32),
-    "xa1": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, nf=1, wsw=8),
+    "xgain.xamp": dict(ntail=40, wn=20, wp=24, linv=0.5, lp=0.5, nf=1, wsw=32),
+    "xa1": dict(ntail=6, wn=16, wp=32, linv=0.5, lp=1, nf=1, wsw=8),
     "xa2": dict(ntail=24, wn=8, wp=16, linv=0.5, lp=0.5, nf=3, wsw=8),
-    "xa3": dict(ntail=4, wn=16, wp=32, linv=0.5, lp=1, nf=12, wsw=8),
+    "xa3": dict(ntail=6, wn=16, wp=32, linv=0.5, lp=1, nf=12, wsw=8),
 }
 
 # floating gate of each cell, as the MIM units name it
@@ -35,6 +35,10 @@ GAIN_CAPS = [
     ("xcinpb", "xcinnb", "in", "fg", 4, 4),
     ("xcinpc", "xcinnc", "in", "fg", 4, 4),
     ("xcinpd", "xcinnd", "in", "fg", 4, 4),
+    ("xcinpe", "xcinne", "in", "fg", 4, 4),
+    ("xcinpf", "xcinnf", "in", "fg", 4, 4),
+    ("xcinpg", "xcinng", "in", "fg", 4, 4),
+    ("xcinph", "xcinnh", "in", "fg", 4, 4),
     ("xcfp", "xcfn", "out", "fg", 4, 4),
 ]
 BANDPASS_CAPS = [
@@ -49,7 +53,7 @@ BANDPASS_CAPS = [
     ("xc3pb", "xc3nb", "in", "fg2", 4, 4),
     ("xc3pc", "xc3nc", "in", "fg2", 4, 2),
     ("xc2pa", "xc2na", "a1", "fg2", 4, 4),
-    ("xc2pb", "xc2nb", "a1", "fg2", 4, 2.2),
+    ("xc2pb", "xc2nb", "a1", "fg2", 4, 3.2),
     ("xcf2p", "xcf2n", "a2", "fg2", 4, 4),
     ("xc4pa", "xc4na", "a2", "fg3", 4, 4),
     ("xc4pb", "xc4nb", "a2", "fg3", 4, 4),
@@ -69,7 +73,7 @@ CORE_CAPS = [
 # and every array has a shorted edge unit at each end, on a vss plate of its own.
 EDGE = "dummy"
 ARRAYS = {
-    "xgain": [[EDGE], ["xcinpa", "xcinpb", "xcfp", "xcinpc", "xcinpd"], [EDGE]],
+    "xgain": [[EDGE], ["xcinpa", "xcinpb", "xcinpc", "xcinpd", "xcfp", "xcinpe", "xcinpf", "xcinpg", "xcinph"], [EDGE]],
     "xbp1.xa1": [[EDGE], ["xc1pa", "xcf1p", "xc1pb", "xcqp"], [EDGE, "xdum1pa", "xdum1pb", "xdum1pc", EDGE]],
     "xbp1.xa2": [[EDGE], ["xc3pc", "xc3pa", "xc2pa", "xcf2p", "xc2pb", "xc3pb"], [EDGE]],
     "xbp1.xa3": [[EDGE], ["xc4pa", "xc4pb", "xcf3p", "xc4pc"], [EDGE]],

@@ -30,10 +30,13 @@ CROSSINGS = {
                  for corner in ("ss_cold_caplow", "ff_hot_caphigh") for code in (0, 15)],
     "en_tied": [("ac", corner, {"code": code, "en_tied": 1})
                 for corner in ("ss_cold", "ff_hot") for code in (0, 15)],
+    "forced_wake": [("startup", corner, {"en_tied": 1, "wake_released": 1})
+                    for corner in ("ss_cold", "ff_hot")],
 }
 
 SHOWN = ("op_check_mv", "op_ready_v", "centre_mhz", "peak_gain_db", "rejection_4x_db",
-         "rejection_quarter_db", "low_band_db", "settle_error_mv")
+         "rejection_quarter_db", "low_band_db", "settle_error_mv", "wake_forced_ready_v",
+         "wake_cleared_ready_v", "wake_ready_us")
 
 
 def run(job, out_root):
@@ -47,12 +50,19 @@ def run(job, out_root):
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
     text = result.stdout
     if result.returncode == 0 and bench in POST:
-        post = subprocess.run(POST[bench] + ["--dir", str(out), "--vdd", str(CORNERS[corner][1])]
-                              if bench == "startup" else POST[bench] + ["--dir", str(out)],
-                              cwd=REPO, capture_output=True, text=True)
-        text += post.stdout
-        if post.returncode != 0:
-            text += f"post_failed = 1\n{post.stderr}"
+        posts = [POST[bench] + ["--dir", str(out)]]
+        if bench == "startup":
+            # en tied to the supply is enabled when the ramp ends
+            timing = ["--en-us", "0.1"] if params.get("en_tied") else []
+            posts = [POST[bench] + ["--dir", str(out), "--vdd", str(CORNERS[corner][1])] + timing]
+            if params.get("wake_released"):
+                posts.append(["python3", "scripts/wake.py", "--dir", str(out), "--runs", "code0,code15",
+                              "--vdd", str(CORNERS[corner][1])])
+        for command in posts:
+            post = subprocess.run(command, cwd=REPO, capture_output=True, text=True)
+            text += post.stdout
+            if post.returncode != 0:
+                text += f"post_failed = 1\n{post.stderr}"
     elif result.returncode != 0:
         text += f"run_failed = 1\n{result.stderr}"
     figures = {}

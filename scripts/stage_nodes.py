@@ -22,16 +22,19 @@ def joined(text):
     return re.sub(r"\n\+", " ", text)
 
 
-def gather(deck_path):
-    """The deck's text followed by the text of every file it includes, one level down."""
+def gather(deck_path, depth=0):
+    """The deck's text followed by the text of every file it includes, nested includes too."""
+    if depth > 4:
+        raise ValueError(f"includes nested too deep at {deck_path}")
     deck_path = Path(deck_path)
     text = joined(deck_path.read_text())
     parts = [text]
     for name in INCLUDE.findall(text):
+        name = name.strip("\"'")
         path = Path(name) if Path(name).is_absolute() else deck_path.parent / name
         if not path.is_file():
             raise ValueError(f"included file {name} not found")
-        parts.append(joined(path.read_text()))
+        parts.append(gather(path, depth + 1))
     return "\n".join(parts)
 
 

@@ -10,8 +10,10 @@
 * A1, tuned low-pass
 * Forward devices wide enough to stay near weak inversion up to code 15, which
 * keeps the tuning ratio above 4 at ss_hot. One follower unit, f_L about 0.3 MHz.
+* Six tail units (I_u times 3 to 25.5) put the extracted core's top centre above
+* 50 MHz at ss_hot.
 xa1 fg1p fg1n a1p a1n vt_n en_n vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=1
++ ntail=6 wn=16 wp=32 linv=0.5 lp=1 nf=1
 xc1pa inp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1pb inp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc1na inn fg1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -47,11 +49,11 @@ xc3pc inp fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 xc3na inn fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3nb inn fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc3nc inn fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=2
-* C2 is C3 over A1's simulated gain of 1.6, not over the drawn 2
+* C2 is C3 over A1's gain on the extracted core (about 1.4), not over the drawn 2
 xc2pa a1p fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc2pb a1p fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=2.2
+xc2pb a1p fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=3.2
 xc2na a1n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xc2nb a1n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=2.2
+xc2nb a1n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=3.2
 xcf2p a2p fg2p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcf2n a2n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
@@ -60,7 +62,7 @@ xcf2n a2n fg2n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * leaks past the cancellation, and A3's lower corner cuts that second passband.
 * The follower units also add to Cf3, so C4 is three units for a gain of 1.7.
 xa3 fg3p fg3n outp outn vt_n en_n vf_n vf_p rst rstb vdd vss lectune_cspfg
-+ ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=12
++ ntail=6 wn=16 wp=32 linv=0.5 lp=1 nf=12
 xc4pa a2p fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4pb a2p fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xc4pc a2p fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
@@ -70,18 +72,20 @@ xc4nc a2n fg3n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcf3p outp fg3p sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcf3n outn fg3n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
-* estimated wire loads
-cwire_fg1p fg1p vss 2f
-cwire_fg1n fg1n vss 2f
-cwire_fg2p fg2p vss 2f
-cwire_fg2n fg2n vss 2f
-cwire_fg3p fg3p vss 2f
-cwire_fg3n fg3n vss 2f
-cwire_a1p a1p vss 4f
-cwire_a1n a1n vss 4f
-cwire_a2p a2p vss 4f
-cwire_a2n a2n vss 4f
-cwire_outp outp vss 4f
-cwire_outn outn vss 4f
+* wire loads, from the drawn core's extraction
+* Coupling to neighbouring nets is lumped to ground here. fg3 carries A3's twelve
+* follower units and their wells.
+cwire_fg1p fg1p vss 22f
+cwire_fg1n fg1n vss 22f
+cwire_fg2p fg2p vss 21f
+cwire_fg2n fg2n vss 21f
+cwire_fg3p fg3p vss 40f
+cwire_fg3n fg3n vss 40f
+cwire_a1p a1p vss 41f
+cwire_a1n a1n vss 41f
+cwire_a2p a2p vss 37f
+cwire_a2n a2n vss 37f
+cwire_outp outp vss 67f
+cwire_outn outn vss 67f
 
 .ends lectune_bandpass

@@ -36,10 +36,11 @@ xinv3n rst3b rst3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xinv3p rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* estimated wire loads between stages
-cwire_g1p g1p vss 5f
-cwire_g1n g1n vss 5f
-cwire_bp1p bp1p vss 5f
-cwire_bp1n bp1n vss 5f
+* wire loads between stages, from the drawn core's extraction
+* BP1's output runs 12 fF longer than BP2's, which the stage file already carries.
+cwire_inp inp vss 11f
+cwire_inn inn vss 11f
+cwire_bp1p bp1p vss 12f
+cwire_bp1n bp1n vss 12f
 
 .ends lectune_core

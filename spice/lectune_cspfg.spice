@@ -4,7 +4,7 @@
 * virtual rails vsn and vsp are AC grounds for the differential signal.
 
 .subckt lectune_cspfg fgp fgn outp outn vn en_n vf_n vf_p rst rstb vdd vss
-+ ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=1 wsw=8
++ ntail=6 wn=16 wp=32 linv=0.5 lp=1 nf=1 wsw=8
 
 * tails
 xtail vsn vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 m={ntail} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias line unit
@@ -20,9 +20,9 @@ xfwdpn outn fgn vsp vdd sky130_fd_pr__pfet_01v8_lvt w={wp} l={lp} ad={0.29*wp} a
 xfbp fgp outp vf_n vf_p rst rstb vdd vss lectune_cspfg_follower units={nf}
 xfbn fgn outn vf_n vf_p rst rstb vdd vss lectune_cspfg_follower units={nf}
 
-* estimated wire loads
-cwire_vsn vsn vss 2f
-cwire_vsp vsp vdd 2f
+* wire loads, from the drawn core's extraction
+cwire_vsn vsn vss 16f
+cwire_vsp vsp vdd 18f
 
 .ends lectune_cspfg
 
@@ -52,8 +52,8 @@ xdrsink dr vf_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 m={2*units} ad=0.12 a
 xrstn fg rst out vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least injection
 xrstp fg rstb out vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, least injection
 
-* estimated wire loads
-cwire_sh sh vss 1f
-cwire_dr dr vss 1f
+* wire loads, from the drawn core's extraction; each unit's well adds to sh
+cwire_sh sh vss {(7+5.4*units)*1f}
+cwire_dr dr vss {(6.5+1.8*units)*1f}
 
 .ends lectune_cspfg_follower

@@ -68,3 +68,12 @@ def test_missing_include_or_list_fails(tmp_path):
     assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 1
     (tmp_path / "harness.inc").unlink()
     assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 1
+
+
+def test_core_in_a_nested_quoted_include(tmp_path):
+    deck = write_run(tmp_path, "")
+    (tmp_path / "extra").mkdir()
+    (tmp_path / "extra" / "core.spice").write_text(FLAT_CORE)
+    (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "extra" / "core.spice"}"\n')
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 0
+    assert staged_names(tmp_path / "staged.sp")[0] == "xtop.xcore.xgain_fgp"

@@ -26,7 +26,7 @@ vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 vinp inp 0 dc 0.9 ac 0.5
 vinn inn 0 dc 0.9 ac -0.5
 xa1 fgp fgn outp outn vtn en_n vfn vfp rst rstb vdd 0 lectune_cspfg
-+ ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=1
++ ntail=6 wn=16 wp=32 linv=0.5 lp=1 nf=1
 xcinpa inp fgp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcinpb inp fgp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcinna inn fgn sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -137,7 +137,7 @@ Other targets:
 | `make noise-contrib` | the noise bench at its worst corner (ff_hot, code 0) with each block's share and each device's thermal and flicker parts |
 | `make noise-schematic` | the noise row on the schematic at every corner |
 | `make ac-extracted` | the ac bench on the extracted core at four corner and code pairs |
-| `make crossings` | the whole chain at ff_hot with 1.62 V, with passives against transistors, and with en tied to the ramping supply |
+| `make crossings` | the whole chain at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
 | `make ac-seeding`, `make sequencer-tb`, `make gmid` | the .op with and without seeding, the sequencer alone, gm/ID tables |
 
 ## Layout of the repository
