@@ -106,7 +106,7 @@ core-extracted: layout-gds
 
 # whole chain at the crossings of the specification's ranges, outside CI
 .PHONY: crossings
-crossings: sequencer
+crossings: sequencer core-extracted
 	$(PYTHON) scripts/crossings.py all
 
 # the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)

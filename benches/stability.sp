@@ -153,11 +153,11 @@ if $?seeded
         let worst_pm = pm
       end
     end
-    echo "phase_margin_deg = $&worst_pm"
 
-    * The Q loop stays under 0 dB, so it has no phase margin. Its gain margin is the
-    * loop gain where the phase passes 180 degrees (real part negative, imaginary part
-    * changing sign), the least such distance from 0 dB.
+    * The Q loop peaks near 0 dB, so it may cross twice or not at all. Each crossing
+    * gives a phase margin. Its gain margin is the loop gain where the phase passes
+    * 180 degrees (real part negative, imaginary part changing sign), the least such
+    * distance from 0 dB.
     let q_re = real(qloop)
     let q_im = imag(qloop)
     let q_db = db(qloop)
@@ -183,7 +183,35 @@ if $?seeded
     else
       echo "note: the Q loop's phase never reaches 180 degrees in the sweep, no gain margin"
     end
-    echo "note: the Q loop does not cross 0 dB, so it is judged by its peak and gain margin"
+    let q_phase_deg = 180*ph(qloop)/pi
+    let q_unity = 0
+    let q_pm = 360
+    let k = 1
+    while k < length(q_db)
+      if q_db[k-1]*q_db[k] <= 0
+        let fraction = q_db[k-1]/(q_db[k-1] - q_db[k])
+        let phase_at = q_phase_deg[k-1] + fraction*(q_phase_deg[k] - q_phase_deg[k-1])
+        if abs(q_phase_deg[k] - q_phase_deg[k-1]) > 180
+          let phase_at = q_phase_deg[k]
+        end
+        let pm = 180 - abs(phase_at)
+        let q_unity = q_unity + 1
+        if pm < q_pm
+          let q_pm = pm
+        end
+      end
+      let k = k + 1
+    end
+    if q_unity > 0
+      echo "q_loop_phase_margin_deg = $&q_pm"
+      echo "note: the Q loop crosses 0 dB $&q_unity times; its least phase margin counts"
+      if q_pm < worst_pm
+        let worst_pm = q_pm
+      end
+    else
+      echo "note: the Q loop does not cross 0 dB, so it is judged by its peak and gain margin"
+    end
+    echo "phase_margin_deg = $&worst_pm"
   end
 else
   * transient from power-up

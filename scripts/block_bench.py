@@ -62,8 +62,11 @@ def header(corner, seed=None):
     return lines
 
 
-def library_files(config_path):
-    """Schematic files of the leaf cells that signoff would supply, from its configuration."""
+def library_files(config_path, extracted=False):
+    """Files of the leaf cells that signoff would supply, from its configuration.
+
+    With extracted, a cell that names an extracted netlist takes it in place of its schematic.
+    """
     config = tomllib.loads(Path(config_path).read_text())
     library = config.get("library", {})
     cells = library.get("cells")
@@ -73,6 +76,8 @@ def library_files(config_path):
     files = []
     for name in cells:
         pattern = own.get(name, {}).get("schematic", library.get("schematic"))
+        if extracted and own.get(name, {}).get("extracted"):
+            pattern = own[name]["extracted"]
         if not pattern:
             raise ValueError(f"{config_path}: no schematic for {name}")
         for entry in pattern if isinstance(pattern, list) else [pattern]:
@@ -121,6 +126,8 @@ def main(argv):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--library", metavar="CONFIG",
                         help="include the leaf cells of this signoff configuration (whole-chain decks)")
+    parser.add_argument("--extracted", action="store_true",
+                        help="with --library, take each cell's extracted netlist where it names one")
     args = parser.parse_args(argv[1:])
 
     params = []
@@ -134,7 +141,7 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
     deck = Path(args.deck).read_text()
     run = out / "run.sp"
-    includes = library_files(args.library) if args.library else ()
+    includes = library_files(args.library, args.extracted) if args.library else ()
     run.write_text(corner_deck(deck, args.corner, args.seed, params, includes))
     env = dict(os.environ, ROOT=str(REPO))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env,

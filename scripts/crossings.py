@@ -2,7 +2,8 @@
 """Whole-chain benches at the crossings of the specification's ranges, outside CI.
 
 Each run goes through block_bench.py with the leaf cells of the signoff configuration,
-then through the bench's own post script, and one line of figures is printed per run.
+the core as extracted, then through the bench's own post script, and one line of
+figures is printed per run.
 """
 import argparse
 import subprocess
@@ -44,7 +45,7 @@ def run(job, out_root):
     label = "_".join([bench, corner] + [f"{name}{value}" for name, value in params.items()])
     out = out_root / label
     command = [sys.executable, "scripts/block_bench.py", f"benches/{bench}.sp", "--library", CONFIG,
-               "--corner", corner, "--out", str(out)]
+               "--extracted", "--corner", corner, "--out", str(out)]
     for name, value in params.items():
         command += ["--param", f"{name}={value}"]
     result = subprocess.run(command, cwd=REPO, capture_output=True, text=True)

@@ -69,6 +69,18 @@ def test_library_files_follow_the_configuration(tmp_path):
     assert deck.index(f".include {files[0]}") < deck.index(".control")
 
 
+def test_library_takes_the_extracted_netlist_when_asked(tmp_path):
+    config = tmp_path / "chip.toml"
+    config.write_text('[library]\ncells = ["lectune_cspfg", "lectune_bias"]\nschematic = "spice/{cell}.spice"\n'
+                      '[[cell]]\nname = "lectune_bias"\nextracted = "spice/lectune_buffer.spice"\n')
+    assert block_bench.library_files(config)[1] == REPO / "spice/lectune_bias.spice"
+    assert block_bench.library_files(config, extracted=True)[1] == REPO / "spice/lectune_buffer.spice"
+    config.write_text('[library]\ncells = ["lectune_bias"]\nschematic = "spice/{cell}.spice"\n'
+                      '[[cell]]\nname = "lectune_bias"\nextracted = "build/none.spice"\n')
+    with pytest.raises(ValueError):
+        block_bench.library_files(config, extracted=True)
+
+
 def test_library_with_a_missing_schematic_fails(tmp_path):
     config = tmp_path / "chip.toml"
     config.write_text('[library]\ncells = ["lectune_nothing"]\nschematic = "spice/{cell}.spice"\n')
