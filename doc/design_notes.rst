@@ -534,51 +534,55 @@ Runs outside CI
 Each target below was last run on 2026-12-25; the circuit was the same in the commits
 named.
 
-``make crossings`` (commit 451c4d0)
-   The whole chain at the crossings of the specification's ranges. Every row limit
-   held in every run, with the seeded .op within 1.7 mV of the transient:
+``make crossings`` (circuit of commit 76263a7, core extracted)
+   The whole chain at the crossings of the specification's ranges, with the core as
+   extracted and merged (``make core-extracted``). Every row limit held in every run,
+   with the seeded .op within 1.1 mV of the transient:
 
    ========================================  ==========  =========  ================
    run                                       centre MHz  peak dB    rejection 4x / 1/4 dB
    ========================================  ==========  =========  ================
-   ff_hot at 1.62 V, code 0                  15.6        12.6       17.9 / 17.8
-   ff_hot at 1.62 V, code 15                 66.0        11.1       28.7 / 17.7
-   ss devices, low caps, -40 C, code 0       19.3        15.5       18.9 / 20.0
-   ss devices, low caps, -40 C, code 15      82.8        13.8       29.8 / 19.1
-   ff devices, high caps, 85 C, code 0       14.4        16.6       19.2 / 19.1
-   ff devices, high caps, 85 C, code 15      60.5        15.0       30.2 / 19.5
-   en tied to the supply, ss_cold, code 0    17.1        19.1       20.3 / 20.6
-   en tied to the supply, ss_cold, code 15   73.4        17.2       31.2 / 20.4
-   en tied to the supply, ff_hot, code 0     16.3        12.7       17.9 / 17.8
-   en tied to the supply, ff_hot, code 15    68.2        11.2       28.7 / 17.7
+   ff_hot at 1.62 V, code 0                  16.1        13.1       19.1 / 16.6
+   ff_hot at 1.62 V, code 15                 59.9        10.8       30.7 / 17.4
+   ss devices, low caps, -40 C, code 0       19.9        17.0       20.6 / 18.5
+   ss devices, low caps, -40 C, code 15      72.4        14.2       32.0 / 19.0
+   ff devices, high caps, 85 C, code 0       15.5        17.9       20.8 / 18.3
+   ff devices, high caps, 85 C, code 15      57.1        15.2       32.5 / 19.3
+   en tied to the supply, ss_cold, code 0    18.4        21.4       22.3 / 19.2
+   en tied to the supply, ss_cold, code 15   67.0        18.2       33.9 / 19.8
+   en tied to the supply, ff_hot, code 0     16.8        13.2       19.1 / 16.6
+   en tied to the supply, ff_hot, code 15    61.8        10.9       30.7 / 17.4
    ========================================  ==========  =========  ================
 
-   The start-up bench at ff_hot with 1.62 V read 5.5 mV.
+   The start-up bench at ff_hot with 1.62 V read 14.1 mV. The same target on the
+   schematic of commit 451c4d0 held every limit too; its figures are in the history
+   of this file.
 
-``make crossings`` forced_wake (circuit of commit 9486ecd)
+``make crossings`` forced_wake (same run)
    The start-up bench with en tied to the ramping supply and the sequencer's four
    flip-flops held in the released state by bench currents into their slave latches
    until 80 ns (``wake_released=1`` in the harness). ready read 1.28 V (ss_cold) and
    1.56 V (ff_hot) at 79 ns, so the released state was in place while the supply
    ramped. The asynchronous reset on bias_ok cleared it as soon as the bench let go
-   (ready under 4 mV from 85 to 150 ns), the sequence then ran from its start, and
-   ready rose 0.58 us (ss_cold) and 0.31 us (ff_hot) after the ramp ended. Every
-   stage settled within 13.0 mV (ss_cold) and 14.5 mV (ff_hot) of its final level
+   (ready reached ground between 85 and 150 ns), the sequence then ran from its start, and
+   ready rose 0.58 us (ss_cold) and 0.32 us (ff_hot) after the ramp ended. Every
+   stage settled within 11.8 mV (ss_cold) and 22.4 mV (ff_hot) of its final level
    2 us after enable, both end codes, against 50 mV.
 
-``make cell-bench`` (commit 393cded, the bench's cell set to A1's sizes)
-   f_L 0.25 to 0.41 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
+``make cell-bench`` (commit 76263a7, A1's sizes with six tail units)
+   f_L 0.24 to 0.38 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
    Every device keeps its margin at every run except the tail at ss_cold, code 15
-   (65 mV against 100 mV); the shifter keeps 105 mV at ff_hot with 1.62 V. Open-loop
-   gain 32.8 dB at ff_hot, code 0, 35.0 to 35.6 dB at the other code-0 runs and 35.4
-   to 37.2 dB at code 15, against the plan's 36 dB; A1 closes at 3.5 to 4.3 dB.
+   (21.5 mV against 100 mV; 65 mV with four units on commit 393cded); the shifter
+   keeps 105 mV at ff_hot with 1.62 V. Open-loop gain 33.4 dB at ff_hot with 1.62 V,
+   33.5 dB at ff_hot and 35.4 to 35.9 dB at the other code-0 runs, 35.6 to 37.5 dB at
+   code 15, against the plan's 36 dB; A1 closes at 4.4 to 5.1 dB.
 
-``make gain-bench`` (commit 02e84fe)
-   Gain 8.5 to 9.6 dB against the drawn 12 dB, upper corner 116 to 197 MHz, lower
-   corner 0.23 to 0.35 MHz, noise 9.9 to 17.0 nV/rtHz, 72 to 83 uA. The upper corner
-   misses the plan's three times the top centre (180 MHz at ss), and C_tot/Cin is 1.8
-   to 2.1 against 1.5: at the tail's ss_cold headroom the forward devices' gate
-   capacitance cannot shrink further.
+``make gain-bench`` (commit 76263a7)
+   Gain 14.5 to 15.5 dB against the drawn 18 dB, upper corner 63 to 100 MHz, lower
+   corner 0.21 to 0.31 MHz, noise 7.4 to 12.2 nV/rtHz, 89 to 103 uA, with the
+   extracted wire loads on its floating gates and outputs. The upper corner misses
+   the plan's three times the top centre; the 8:1 ratio that the extracted core's
+   peak gain needs divides the stage's bandwidth by about two.
 
 The ac bench on the extracted core (commit b3ffe1b, before the rows moved to it)
    12.5 MHz and 12.9 dB at tt, code 0; 52.9 MHz and 11.3 dB at tt, code 15; 15.4 MHz
@@ -587,11 +591,12 @@ The ac bench on the extracted core (commit b3ffe1b, before the rows moved to it)
    floating gate) is the cause; see the notes below. signoff/lectune.toml now
    simulates the extraction in every bench, so this target is gone.
 
-``make noise-contrib`` and ``make noise-schematic`` (commit 0473340)
-   The noise row on the schematic read 17.8 to 45.0 nV/rtHz over the corners and end
-   codes, worst at ff_hot, code 0. There BP1 gives 56% of the noise power, BP2 28% and
-   the gain stage 15.5%; the largest devices are BP1's A1 forward NMOS at 13.4 nV/rtHz
-   each, referred to the input, with under 1% of flicker.
+``make noise-contrib`` and ``make noise-schematic`` (commit 76263a7)
+   The noise row on the schematic read 12.9 to 28.8 nV/rtHz over the corners and end
+   codes, worst at ff_hot, code 0, against 14.2 to 32.9 nV/rtHz on the extracted core
+   in the whole signoff run. At ff_hot, code 0 BP1 gives 53% of the noise power, BP2
+   27% and the gain stage 19%; the largest devices are BP1's A1 forward NMOS at
+   8.9 nV/rtHz each, referred to the input, with under 1% of flicker.
 
 ``make bias-bench`` and ``make buffer-bench`` (commit 0473340)
    bias_ok rises 137 to 204 ns after en over the five corners and both end codes, and
@@ -649,6 +654,26 @@ Fix
    loads. The whole signoff run judges every row on this extraction (README).
    The price is the tuned tail's headroom at ss_cold, code 15 (signoff/pending,
    cell_margins) and 0.92 mW at tt, code 15.
+
+Q loop above 0 dB again
+-----------------------
+
+Symptom
+   After C2 grew to 1.8 units and the schematic took the extracted wire loads,
+   the stability bench printed a Q loop peak of +2.5 dB at ss_cold and still
+   said that the loop does not cross 0 dB.
+
+Cause
+   C2 is part of the Q loop (A1 to A2 to A3 and back through Cq), so its 1.3 dB
+   and the heavier floating gates moved the peak above 0 dB at tt and the ss
+   corners. The bench had been written for a loop that stays under 0 dB.
+
+Fix
+   The stability bench now finds every 0 dB crossing of the Q loop and counts
+   its least phase margin in phase_margin_deg, which is 89.0 deg at ss_cold,
+   code 15 (``signoff sim`` stability at every corner, both end codes); the gain
+   margin stays at 14.6 dB or more. The note about a loop that does not cross is
+   printed only where that holds (ff_cold and ff_hot).
 
 Extracted core slow to simulate
 -------------------------------

@@ -43,8 +43,8 @@ sequence.
      - blocker
      - Only A1 and A3 follow the code. A2 and the gain stage run on fixed
        lines.
-     - ``noise`` row at every corner and both end codes: 17.8 to
-       45.0 nV/rtHz in the whole signoff run on commit 02e84fe. ``make noise-contrib`` lists each block's share
+     - ``noise`` row at every corner and both end codes: 14.2 to
+       32.9 nV/rtHz in the whole signoff run on commit 76263a7. ``make noise-contrib`` lists each block's share
        and each device's thermal and flicker parts at the worst corner.
    * - R4
      - A tone fixed at 25 or 50 MHz reads below the limit when the centre
@@ -96,7 +96,7 @@ sequence.
      - major
      - Final levels come from the seeded .op, and the run counts as failed
        when its last sample is more than 5 mV from the .op or ready is late.
-     - Two planted faults, both counted by signoff's faults check in the whole signoff run on commit 02e84fe:
+     - Two planted faults, both counted by signoff's faults check in the whole signoff run on commit 76263a7:
        the feedback current cut tenfold fails ``settling`` (the rail at every
        corner), and the ring held off fails ``function_typical``.
    * - R10
@@ -167,46 +167,53 @@ further cases held. The second cut answers them.
      - lvt forward PMOS, and one starved PMOS follower with a matched
        diode shifter on vf_n and a matched I_f source from vf_p onto the
        floating gate.
-     - ``make cell-bench`` with A1's sizes: f_L 0.25 to 0.41 MHz over the
+     - ``make cell-bench`` with A1's sizes: f_L 0.24 to 0.38 MHz over the
        corners and seeds, every margin at or above its need except the tail
-       at ss_cold, code 15 (65 mV against 100 mV, open in signoff/pending),
-       and every row at ss_cold in the whole signoff run on commit 02e84fe.
+       at ss_cold, code 15 (21.5 mV with six units against 100 mV, open in
+       signoff/pending), and every row at ss_cold in the whole signoff run
+       on commit 76263a7.
    * - R13
      - Noise at code 0 cannot close with the tuned cells in front.
      - blocker
-     - The gain stage (gain 4 drawn, 2.7 to 3.0 measured) leads the chain.
-     - ``noise`` at every corner: 45.0 nV/rtHz worst (ff_hot, code 0) in
-       the whole signoff run on commit 02e84fe. ``make gain-bench`` prints the stage's own noise, 9.9 to
-       17.0 nV/rtHz.
+     - The gain stage (gain 8 drawn, 5.3 to 6.0 on the schematic) leads
+       the chain.
+     - ``noise`` at every corner: 32.9 nV/rtHz worst (ff_hot, code 0) in
+       the whole signoff run on commit 76263a7, on the extracted core, and
+       28.8 nV/rtHz on the schematic (``make noise-schematic``). ``make
+       gain-bench`` prints the stage's own noise, 7.4 to 12.2 nV/rtHz.
    * - R14
      - Two Q = 0.5 stages leave 10.3 dB at 4x, code 0.
      - major
      - Cq of half a unit from A3's output to A1's floating gate, Q of 0.62
        to 0.77 per stage.
-     - ``rejection_4x`` 17.9 dB and ``rejection_quarter`` 17.7 dB worst in
-       the whole signoff run on commit 02e84fe; ``make bandpass-bench`` prints w1, w3 and Q.
+     - ``rejection_4x`` 19.2 dB and ``rejection_quarter`` 16.6 dB worst in
+       the whole signoff run on commit 76263a7; ``make bandpass-bench`` prints w1, w3 and Q.
    * - R15
      - Code 15 reached 42.7 MHz at ss_hot.
      - major
      - Tuned forward devices wide and short enough to stay near weak
-       inversion at code 15 (tuning ratio 4.3 per stage at ss_hot). The PTAT
+       inversion at code 15 (tuning ratio 4.3 per stage at ss_hot), and six
+       tail units on the tuned cells for the drawn core's wiring. The PTAT
        reserve was tried in the bias block and bought 0.75% (design notes).
-     - ``centre_reaches_50`` 57.9 MHz at ss_hot and ``centre_reaches_25``
-       21.4 MHz at ff_cold in the whole signoff run on commit 02e84fe.
+     - ``centre_reaches_50`` 54.5 MHz at ss_hot and ``centre_reaches_25``
+       21.6 MHz at ff_cold in the whole signoff run on commit 76263a7, on
+       the extracted core.
    * - R16
      - A PMOS buffer cannot follow the raised output level.
      - blocker
      - lvt NMOS followers with a sink of 13 vbn units, body effect counted.
-     - ``thd`` prints sink_vds_trough_mv; ``make buffer-bench`` read 196 mV
-       at the trough at ss_cold and a pole of 317 MHz or more.
+     - ``thd`` prints sink_vds_trough_mv, 152 mV or more at ss_cold in the
+       whole signoff run on commit 76263a7; ``make buffer-bench`` read a
+       pole of 317 MHz or more.
    * - R17
      - The Q loop never crosses 0 dB, so it has no phase margin.
      - major
      - The stability bench breaks the Q loop at A3's output (the stage's qp
-       and qn ports) and prints its peak and gain margin with a note.
-     - ``stability``: Q loop peak -2.6 dB and gain margin 24.8 dB at tt,
-       code 0; phase margin 112.5 deg worst of the crossing loops in
-       the whole signoff run on commit 02e84fe.
+       and qn ports) and prints its peak and gain margin, and its phase
+       margin wherever it crosses 0 dB.
+     - ``stability`` on commit b79d8ff: the Q loop peaks at -1.4 to +2.5 dB
+       with a gain margin of 14.6 dB or more; phase margin 89.0 deg worst,
+       the Q loop's at ss_cold, code 15.
    * - R18
      - CI would not fit a 2-core machine.
      - major
@@ -230,9 +237,10 @@ further cases held. The second cut answers them.
      - A2's and A3's lower corners at 0.8 and 1.8 MHz cut the band that A1
        no longer cancels.
      - ``ac`` prints low_band_db: the highest level below a quarter of the
-       centre is the quarter point itself, 17.7 dB or more under the peak.
+       centre is the quarter point itself, 16.6 dB or more under the peak
+       in the whole signoff run on commit 76263a7.
    * - R22
      - The tuned P line feeds nothing.
      - minor
      - Removed, with the wideband P line; 12.1 uA saved at tt, code 15.
-     - ``power`` 0.772 mW in the whole signoff run on commit 02e84fe; ``make bias-bench``.
+     - ``power`` 0.924 mW in the whole signoff run on commit 76263a7; ``make bias-bench``.

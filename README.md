@@ -10,10 +10,9 @@ stage's gain is a ratio of MIM capacitors.
 This is the second transistor cut: every analog block is hand-written SPICE on the
 kit's devices, the start-up sequencer is synthesised SystemVerilog acting as the kit's
 standard cells, and the whole circuit runs from power-up in ngspice. Every binding row
-of the specification is met on the schematic at every corner and over the mismatch
-samples. The core (gain stage, BP1 and BP2) is drawn by a gdstk script and passes DRC
-and LVS, but its extraction misses the range, so the rows are still judged on the
-schematic. The behavioural model, the logic bench and the OpenROAD flow are not built
+of the specification is met at every corner and over the mismatch samples with the
+core (gain stage, BP1 and BP2) as drawn by a gdstk script and extracted; the bias
+block, the buffer and the sequencer are simulated from their schematics. The behavioural model, the logic bench and the OpenROAD flow are not built
 yet. signoff/pending lists each open item with its reason.
 
 ## Block diagram
@@ -37,39 +36,45 @@ yet. signoff/pending lists each open item with its reason.
                                       '------------- lectune_core (drawn) ------'
 ```
 
-Every amplifying stage is a CSPFG cell: two halves share an NMOS tail on a bias line
-and a PMOS tail switch on en_n, the forward PMOS is a low-threshold device, and one
-starved PMOS follower per half (a matched diode shifter on vf_n, a matched I_f source
-from vf_p) holds each floating gate at its output's level. The gain stage leads with
-a capacitor gain of 4 on the fixed line vw_n, so it sets the noise. In each bandpass
-stage A1 low-passes at w1, A2 sums the input and A1's output so that the low band
-cancels (C2 = C3/k), A3 low-passes at w3, and Cq from A3's output to A1's floating gate
-makes the stage a biquad of Q about 0.7. A1 and A3 take the tuned line vt_n; A2, the
-gain stage and the buffer run on fixed lines.
+Every amplifying stage is a CSPFG cell: two halves share an NMOS tail on a bias line and
+a PMOS tail switch on en_n, the forward PMOS is a low-threshold device, and one starved
+PMOS follower per half (a matched diode shifter on vf_n, a matched I_f source from vf_p)
+holds each floating gate at its output's level. The gain stage leads with a capacitor
+gain of 8 (5.3 to 6 once closed, on the schematic) on the fixed line vw_n, so it sets
+the noise. In each bandpass stage A1 low-passes at w1, A2 sums the input and A1's output
+so that the low band cancels (C2 = C3/k), A3 low-passes at w3, and Cq from A3's output
+to A1's floating gate makes the stage a biquad of Q about 0.7. A1 and A3 take the tuned
+line vt_n; A2, the gain stage and the buffer run on fixed lines.
 
 ## Results
 
-Figures from the whole `signoff run signoff/lectune.toml` on commit 02e84fe
-(2026-12-25): the schematic of every block, with junction areas and estimated wire
-loads, from power-up at every corner. "Worst" is signoff's judged figure.
+Figures from the whole `signoff run signoff/lectune.toml` on commit 76263a7
+(2026-12-25), from power-up at every corner. The core is its layout's extraction by
+signoff (Magic, with parallel units merged by `make core-extracted`); the bias block,
+buffer and sequencer are schematics with junction areas and estimated wire loads, which
+is why signoff labels each figure "schematic". "Worst" is signoff's judged figure. The
+stability figures come from `signoff sim signoff/lectune.toml stability` on commit
+b79d8ff, whose bench also counts the Q loop's phase margin where that loop crosses 0 dB;
+its fixtures are single cells and stages taken from the schematic, with the extracted
+wire loads.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
-| centre_reaches_25: centre at code 0 | at most 25 MHz | 21.4 (ff_cold) | 13.4 to 21.4 | met |
-| centre_reaches_50: centre at code 15 | at least 50 MHz | 57.9 (ss_hot) | 57.9 to 88.9 | met |
-| peak_gain | at least 10 dB | 11.2 (ff_hot, code 15) | 11.2 to 19.1 | met |
-| rejection_4x | at least 12 dB | 17.9 (ff_hot, code 0) | 17.9 to 31.4 | met |
-| rejection_quarter | at least 12 dB | 17.7 (ff_hot, code 15) | 17.7 to 20.6 | met |
-| rejection_quarter_mismatch | at least 12 dB | 19.3 (tt, code 0, sample 2) | 19.3 to 20.2 | met |
-| thd | at most 1 % | 0.54 (ss_cold, code 0) | 0.16 to 0.54 | met |
-| noise | at most 60 nV/rtHz | 45.0 (ff_hot, code 0) | 17.8 to 45.0 | met |
-| noise_stretch (gates nothing) | at most 30 nV/rtHz | 45.0 (ff_hot, code 0) | 4 of 10 runs over | missed |
-| settling | at most 50 mV | 8.3 (ss_cold) | 1.8 to 8.3 | met |
-| settling_mismatch | at most 50 mV | 22.8 (tt, sample 8) | 2.0 to 22.8 | met |
-| power | at most 1.0 mW | 0.772 (tt, code 15) | | met |
-| function_typical | at least 10 dB | 14.9 (tt, code 15) | 14.9 to 16.4 | met |
-| function | at least 10 dB | 11.2 (ff_hot, code 15) | 11.2 to 18.2 | met |
-| stability: phase margin | at least 45 deg | 112.5 (ss_cold, code 15) | 112.5 to 121.2 | met |
+| centre_reaches_25: centre at code 0 | at most 25 MHz | 21.6 (ff_cold) | 14.6 to 21.6 | met |
+| centre_reaches_50: centre at code 15 | at least 50 MHz | 54.5 (ss_hot) | 54.5 to 78.4 | met |
+| peak_gain | at least 10 dB | 11.0 (ff_hot, code 15) | 11.0 to 21.3 | met |
+| rejection_4x | at least 12 dB | 19.2 (ff_hot, code 0) | 19.2 to 34.0 | met |
+| rejection_quarter | at least 12 dB | 16.6 (ff_hot, code 0) | 16.6 to 19.8 | met |
+| rejection_quarter_mismatch | at least 12 dB | 18.5 (tt, code 0, sample 4) | 18.5 to 19.5 | met |
+| thd | at most 1 % | 0.43 (ss_cold, code 0) | 0.09 to 0.43 | met |
+| noise | at most 60 nV/rtHz | 32.9 (ff_hot, code 0) | 14.2 to 32.9 | met |
+| noise_stretch (gates nothing) | at most 30 nV/rtHz | 32.9 (ff_hot, code 0) | 2 of 10 runs over | missed |
+| settling | at most 50 mV | 17.6 (ff_hot) | 1.7 to 17.6 | met |
+| settling_mismatch | at most 50 mV | 24.2 (tt, sample 6) | 3.7 to 24.2 | met |
+| power | at most 1.0 mW | 0.924 (tt, code 15) | | met |
+| function_typical | at least 10 dB | 15.6 (tt, code 15) | 15.6 to 18.3 | met |
+| function | at least 10 dB | 11.0 (ff_hot, code 15) | 11.0 to 20.1 | met |
+| stability: phase margin | at least 45 deg | 89.0 (ss_cold, code 15) | 89.0 to 119.8 | met |
 | model_agreement, logic_*, flow_* | | no bench yet | | pending |
 
 Both planted circuit faults are counted by signoff's faults check in the same run: the
@@ -82,26 +87,24 @@ Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz)
 
 | corner | centre, code 0 / 15 | peak gain, code 0 / 15 | noise, code 0 / 15 |
 |---|---|---|---|
-| tt | 16.6 / 70.4 | 16.7 / 14.9 | 30.7 / 25.5 |
-| ss_cold | 17.2 / 73.5 | 19.1 / 17.2 | 21.2 / 17.8 |
-| ss_hot | 13.4 / 57.9 | 18.4 / 16.5 | 32.7 / 27.6 |
-| ff_cold | 21.4 / 88.9 | 14.7 / 13.0 | 27.3 / 22.2 |
-| ff_hot | 16.3 / 68.2 | 12.7 / 11.2 | 45.0 / 36.3 |
+| tt | 17.5 / 64.4 | 18.6 / 15.6 | 20.9 / 20.5 |
+| ss_cold | 18.5 / 67.1 | 21.3 / 18.1 | 14.2 / 14.2 |
+| ss_hot | 14.6 / 54.5 | 20.6 / 17.4 | 21.9 / 21.9 |
+| ff_cold | 21.6 / 78.4 | 16.3 / 13.5 | 18.9 / 18.2 |
+| ff_hot | 16.8 / 61.8 | 13.3 / 11.0 | 32.9 / 30.8 |
 
-On the extracted core the whole chain runs slower (`make ac-extracted`, the same ac
-bench with the core's layout key, commit b3ffe1b): centres of 15.4 MHz at ff_cold,
-code 0, 44.8 MHz at ss_hot, code 15, and 12.5 and 52.9 MHz at tt, with peak gains of
-10.6 to 13.2 dB. The drawn core carries 34 to 79 fF of wiring on every stage output and
-19 to 40 fF on every floating gate, against estimates of 2 to 5 fF, so
-centre_reaches_50 would miss there. That is why the rows are still judged on the
-schematic; signoff/pending carries it as core_extracted.
+The noise on the schematic, which the specification also asks for, is 12.9 to
+28.8 nV/rtHz, worst at ff_hot, code 0 (`make noise-schematic` on commit 76263a7), so the
+stretch goal is met there and missed on the extraction.
 
 ![Response at code 8](doc/response_code8.png)
 
-Whole circuit at tt, code 8 (`make response CODE=8` on commit 02e84fe): centre
-52.5 MHz, peak 15.9 dB. The bump near 1 MHz, 29 dB under the peak, is the band between
-A1's lower corner and A2's that A2 and A3 cut (design notes, "Second passband below the
-band").
+Whole circuit at tt, code 8 (`make response CODE=8` on commit 76263a7): centre
+49.9 MHz, peak 17.1 dB, 19.3 dB down at a quarter of the centre. The bump near
+0.9 MHz, 24 dB under the peak, is the band between A1's lower corner and A2's that A2
+and A3 cut (design notes, "Second passband below the band").
+
+![Layout of lectune_core](doc/lectune_core_layout.png)
 
 ## Set-up and use
 
@@ -113,7 +116,7 @@ On a fresh machine with the tools below, two commands do all the set-up:
 `make response` takes a code from 0 to 15 (default 8) and refuses any other with a
 message. It runs the `ac` bench (transient from power-up, seeded and checked .op, .ac)
 and writes build/response_code8.png. `.ci/run` installs what it uses, builds the
-sequencer netlist and the core's layout, runs `make test`, prints signoff/pending and
+sequencer netlist, the core's layout and its merged extraction, runs `make test`, prints signoff/pending and
 runs the whole `signoff run` on signoff/lectune_core.toml (the drawn core) and on
 signoff/lectune.toml (every row of the specification).
 
@@ -130,14 +133,14 @@ Other targets:
 |---|---|
 | `make signoff` | both configurations, as CI does |
 | `make layout` | the core's GDS (build/layout), its LVS netlist and doc/lectune_core_layout.png |
+| `make core-extracted` | the core's extraction with parallel units merged, which signoff/lectune.toml simulates |
 | `make cell-bench` | one tuned cell from power-up with the bias block at the five corners, ff_hot at 1.62 V and eight mismatch seeds: V_FG - V_out, f_L, open-loop gain, every device's margin |
 | `make gain-bench` | the gain stage at the five corners: gain, corners, noise, supply |
 | `make bandpass-bench` | one stage loaded by a second: w1, w3, Q, rejection, low band (CORNER=name) |
 | `make bias-bench`, `make buffer-bench` | the bias block's lines and the buffer at the five corners |
-| `make noise-contrib` | the noise bench at its worst corner (ff_hot, code 0) with each block's share and each device's thermal and flicker parts |
+| `make noise-contrib` | the noise bench on the schematic at its worst corner (ff_hot, code 0) with each block's share and each device's thermal and flicker parts |
 | `make noise-schematic` | the noise row on the schematic at every corner |
-| `make ac-extracted` | the ac bench on the extracted core at four corner and code pairs |
-| `make crossings` | the whole chain at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
+| `make crossings` | the whole chain, core extracted, at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
 | `make ac-seeding`, `make sequencer-tb`, `make gmid` | the .op with and without seeding, the sequencer alone, gm/ID tables |
 
 ## Layout of the repository
@@ -160,35 +163,47 @@ Other targets:
 
 Each figure names the run that made it; the plan's budget follows in brackets.
 
-- Range (whole signoff run on 02e84fe): code 0 at most 21.4 MHz (ff_cold) [23.75], code
-  15 at least 57.9 MHz (ss_hot) [52.5].
-- Peak gain (same run): 11.2 dB at ff_hot, code 15 [14 dB]. The gain stage closes at 2.7
-  to 3.0 against its drawn 4, because the forward devices' gate capacitance sits on its
-  floating gate (`make gain-bench`), and that is most of the shortfall.
-- Rejection (same run): 17.9 dB at 4x and 17.7 dB at a quarter, both at ff_hot [15 dB].
-- Noise (same run): 45.0 nV/rtHz at ff_hot, code 0 [48 nV/rtHz]; 30.7 at tt, code 0.
-  `make noise-schematic` (commit 0473340) read the same ten figures. At ff_hot, code 0
-  BP1 gives 56% of the noise power, BP2 28% and the gain stage 15.5%, led by BP1's A1
-  forward NMOS at 13.4 nV/rtHz each, nearly all of it thermal (`make noise-contrib`,
-  commit 0473340). The gain stage closes at about 2.9 rather than 4, so it divides the
-  bandpass stages' noise less than the plan's budget assumed.
-- THD (same run): 0.54% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 297 mV at
-  the trough there [150 mV].
-- Supply power at code 15, tt (same run): 0.772 mW [0.85 mW].
-- Start-up (same run): 8.3 mV worst over the corners and 22.8 mV over the mismatch
-  samples [25 mV]; ready rises 0.37 to 0.71 us after en [0.8 us].
-- One tuned cell, sized as A1 (`make cell-bench` on 393cded with the bench's cell set to
-  A1's sizes): f_L 0.25 to 0.41 MHz over the corners and seeds [0.2 to 0.6]; Vds margin
-  105 mV or more for every device at every run [100 mV] except the tail at ss_cold,
-  code 15, which keeps 65 mV; open-loop gain 32.8 dB at ff_hot, code 0 and 35.0 to
-  35.6 dB at the other code-0 runs [36 dB], 35.4 to 37.2 dB at code 15; A1 closes at
-  3.5 to 4.3 dB against its drawn 6 dB; V_FG - V_out -47 to +14 mV over the seeds. These
-  misses stand in signoff/pending as cell_margins.
-- CPU time of the whole signoff run (same run, 8 cores, other simulations sharing the
-  machine): 3,148 s of user time in 8 min 15 s of wall time, faults included; the run
-  times summed from its logs (each run.log against its run.sp) come to 3,401 s [5,000 s].
-  The start-up bench takes the largest share (13 runs, 1,304 s in the CI run below),
-  then ac (22 runs, 1,055 s) and function (10 runs, 583 s).
+- Range (whole signoff run on 76263a7, extracted core): code 0 at most 21.6 MHz
+  (ff_cold) [23.75], code 15 at least 54.5 MHz (ss_hot) [52.5].
+- Peak gain (same run): 11.0 dB at ff_hot, code 15 [14 dB]. The drawn core's wiring
+  takes about 4 dB from the schematic's figure at every corner; the gain stage's 8:1 and
+  its 100 uA buy most of it back (design notes, "Peak gain and range lost on the
+  extracted core").
+- Rejection (same run): 19.2 dB at 4x and 16.6 dB at a quarter, both at ff_hot, code 0
+  [15 dB]. Below a quarter of the centre nothing rises above the quarter point itself, so
+  the low band lies 16.6 dB or more under the peak [20 dB aim, missed; signoff/pending].
+- Noise (same run): 32.9 nV/rtHz at ff_hot, code 0 [48 nV/rtHz]; 20.9 at tt, code 0.
+  On the schematic 28.8 nV/rtHz at the same corner (`make noise-schematic`). There BP1
+  gives 53% of the noise power, BP2 27% and the gain stage 19%, led by BP1's A1 forward
+  NMOS at 8.9 nV/rtHz each, nearly all of it thermal (`make noise-contrib`, schematic,
+  both on 76263a7).
+- Gain stage alone (`make gain-bench`, schematic with the extracted wire loads, 76263a7):
+  14.5 to 15.5 dB against the drawn 18 dB, upper corner 63 to 100 MHz [three times the
+  top centre, missed; signoff/pending], lower corner 0.21 to
+  0.31 MHz, 9.8 nV/rtHz at tt, 89 to 103 uA.
+- THD (same whole run): 0.43% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 152 mV
+  at the trough at ss_cold, code 15 [150 mV].
+- Supply power at code 15, tt (same run): 0.924 mW [0.85 mW]; the six-unit tuned tails
+  and the gain stage's 100 uA took it over the plan's budget, within the 1.0 mW limit.
+- Start-up (same run): 17.6 mV worst over the corners and 24.2 mV over the mismatch
+  samples [25 mV]; ready rises 0.35 to 0.64 us after en [0.8 us].
+- Stability (stability bench on b79d8ff): phase margin 89.0 deg or more [45 deg]; the Q
+  loop peaks at -1.4 to +2.5 dB, so it crosses 0 dB at tt and the ss corners, with a
+  gain margin of 14.6 dB or more.
+- One tuned cell, sized as A1 (`make cell-bench` on 76263a7): f_L 0.24 to 0.38 MHz over
+  the corners and seeds [0.2 to 0.6]; Vds margin 104 mV or more for every device at
+  every run [100 mV] except the tail at ss_cold, code 15, which keeps 21.5 mV with six
+  units, and 169 mV at ss_hot; open-loop gain 33.4 to 35.9 dB at code 0 [36 dB], worst
+  at ff_hot, and 35.6 to 37.5 dB at code 15; V_FG - V_out -47 to +15 mV over the
+  runs. These misses stand in signoff/pending as cell_margins.
+- CPU time of the whole signoff run (`make signoff` on 76263a7, both configurations,
+  8 cores, nothing else running): 3,391 s of user time in 8 min 57 s of wall time,
+  faults included; the run times summed from its logs (each run.log against its run.sp)
+  come to 3,430 s [5,000 s]. The ac bench takes the largest share (22 runs, 884 s), then
+  start-up (13 runs, 861 s), function (10 runs, 597 s) and the two faults (525 s).
+  Simulating Magic's extraction as written, with every unit a device of its own, took
+  2.6 times as long per run (design notes).
+
 - Whole CI: `.ci/run` on a clean clone of c608012 with an empty HOME took 10 min 31 s of
   wall time and 4,147 s of user time on an otherwise idle 8-core machine; both
   configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune)
