@@ -204,12 +204,11 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   Simulating Magic's extraction as written, with every unit a device of its own, took
   2.6 times as long per run (design notes).
 
-- Whole CI: `.ci/run` on a clean clone of c608012 with an empty HOME took 10 min 31 s of
-  wall time and 4,147 s of user time on an otherwise idle 8-core machine; both
-  configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune)
-  and 194 tests passed. Its signoff runs summed to 4,196 s from their logs. The same
-  script on 2199761, with the same simulations and a layout job sharing the machine,
-  took 8 min 20 s and 3,170 s; why the later run took 31% more CPU time for the same
-  simulations was not looked into.
-  Spread over two cores 4,147 s comes to about 35 minutes, an estimate that was not run
-  [120 minutes].
+- Whole CI: `.ci/run` on a clean clone of be6f969 with an empty HOME took 10 min 43 s of
+  wall time and 4,030 s of user time on an otherwise idle 8-core machine; both
+  configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune,
+  with the figures in the tables above) and 203 tests passed. Its signoff
+  runs summed to 4,044 s from their logs, against 3,430 s for the same simulations in
+  the `make signoff` run above; the cause of that spread, seen in earlier cuts too, was
+  not looked into. Spread over two cores 4,030 s comes to about 34 minutes, an estimate
+  that was not run [120 minutes].
