@@ -523,7 +523,8 @@ Symptom
 Cause
    The floating gates' wiring lowers A1's lower corner a little further, and at
    ff_hot A1's output still moved by 3.7 mV between 4 us and its final level,
-   which it reached by 6 us (a 10 us transient of the same run).
+   which it reached by 6 us (a 10 us transient at ff_hot, code 0, on the
+   extraction with the final sizes added to its netlist).
 
 Fix
    The power-up transient runs to 5 us in the same four benches.
@@ -679,9 +680,9 @@ Extracted core slow to simulate
 -------------------------------
 
 Symptom
-   The ac bench at ff_hot, code 15 took 96 s of CPU on the extracted core against
-   21 s on the schematic, which would have put the whole signoff run far over its
-   5,000 s.
+   The ac bench at ff_hot, code 15 took 96 s of CPU time on the extracted core,
+   where the schematic's run had taken about 21 s, which would have put the whole
+   signoff run far over its 5,000 s.
 
 Cause
    Magic writes each unit of a bank as a device of its own: 688 transistors where
