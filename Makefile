@@ -85,8 +85,9 @@ buffer-bench:
 
 # every device's noise at the centre, referred to the input, at the worst corner of the
 # whole signoff run (ff_hot, code 0): each block's share, then each device with its thermal
-# and flicker parts. It runs on the schematic, whose devices keep their block's name. signoff
-# sim exits 1 when a row misses; the listing then checks the run's own output.
+# and flicker parts. It runs on the schematic, whose devices keep their block's name; the
+# merged extraction is still built, because signoff reads every path the configuration
+# names. signoff sim exits 1 when a row misses; the listing then checks the run's own output.
 NOISE_RUN = build/signoff/lectune.sim.noise/spec/noise
 noise-contrib: sequencer core-extracted
 	signoff sim signoff/lectune.toml noise --schematic --corner ff_hot --at code=0 --samples 0 || test $$? -eq 1

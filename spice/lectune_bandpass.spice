@@ -10,8 +10,8 @@
 * A1, tuned low-pass
 * Forward devices wide enough to stay near weak inversion up to code 15, which
 * keeps the tuning ratio above 4 at ss_hot. One follower unit, f_L about 0.3 MHz.
-* Six tail units (I_u times 3 to 25.5) put the extracted core's top centre above
-* 50 MHz at ss_hot.
+* Six tail units (6 to 51 uA from code 0 to 15) put the extracted core's top
+* centre above 50 MHz at ss_hot.
 xa1 fg1p fg1n a1p a1n vt_n en_n vf_n vf_p rst rstb vdd vss lectune_cspfg
 + ntail=6 wn=16 wp=32 linv=0.5 lp=1 nf=1
 xc1pa inp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=4

@@ -37,7 +37,7 @@ xinv3p rst3b rst3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * wire loads between stages, from the drawn core's extraction
-* BP1's output runs 12 fF longer than BP2's, which the stage file already carries.
+* The stage file carries BP2's 67 fF on each output; BP1's output has 12 fF more.
 cwire_inp inp vss 11f
 cwire_inn inn vss 11f
 cwire_bp1p bp1p vss 12f
