@@ -60,10 +60,9 @@ sequence.
        between the end codes, and BP2's output carries a dummy of 4.5 units,
        the drawn input of a bandpass stage.
      - ``make bandpass-bench``: one stage loaded by a second stage, reading
-       w1 at A1's output and w3 at A3's, at both end codes. On commit 393cded
-       it read w3/w1 of 1.14 and 1.02 at tt and 1.10 and 0.95 at ss_hot (codes
-       0 and 15); earlier runs of the same bench at all five corners, on a copy
-       of the cell with the follower-count fix, read 0.93 to 1.20.
+       w1 at A1's output and w3 at A3's, at both end codes. On commit 79d65c9
+       (the schematic with the extracted wire loads) it read w3/w1 of 0.92 and
+       0.90 at tt and 0.90 and 0.87 at ss_hot (codes 0 and 15).
    * - R6
      - The peak-gain budget left out its own pole and loop-gain losses.
      - major
@@ -184,8 +183,9 @@ further cases held. The second cut answers them.
    * - R14
      - Two Q = 0.5 stages leave 10.3 dB at 4x, code 0.
      - major
-     - Cq of half a unit from A3's output to A1's floating gate, Q of 0.62
-       to 0.77 per stage.
+     - Cq of half a unit from A3's output to A1's floating gate, Q of 0.73
+       to 0.92 per stage (``make bandpass-bench`` on commit 79d65c9, tt and
+       ss_hot).
      - ``rejection_4x`` 19.2 dB and ``rejection_quarter`` 16.6 dB worst in
        the whole signoff run on commit 76263a7; ``make bandpass-bench`` prints w1, w3 and Q.
    * - R15

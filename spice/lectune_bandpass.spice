@@ -29,8 +29,8 @@ xcqp qp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 xcqn qn fg1n sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 
 * A1 dummy load, three units
-* A3 slows relative to A1 towards code 15, so the dummy centres w3/w1 between the
-* end codes (about 1.1 at code 0 and 1.0 at code 15, tt).
+* A3 slows relative to A1 towards code 15 and carries more wiring, so the dummy
+* keeps w3/w1 near 0.9 at both end codes (0.87 to 0.92 at tt and ss_hot).
 xdum1pa a1p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xdum1pb a1p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xdum1pc a1p vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4

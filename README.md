@@ -43,7 +43,7 @@ holds each floating gate at its output's level. The gain stage leads with a capa
 gain of 8 (5.3 to 6 once closed, on the schematic) on the fixed line vw_n, so it sets
 the noise. In each bandpass stage A1 low-passes at w1, A2 sums the input and A1's output
 so that the low band cancels (C2 = C3/k), A3 low-passes at w3, and Cq from A3's output
-to A1's floating gate makes the stage a biquad of Q about 0.7. A1 and A3 take the tuned
+to A1's floating gate makes the stage a biquad of Q 0.7 to 0.9. A1 and A3 take the tuned
 line vt_n; A2, the gain stage and the buffer run on fixed lines.
 
 ## Results
