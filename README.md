@@ -204,11 +204,12 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   Simulating Magic's extraction as written, with every unit a device of its own, took
   2.6 times as long per run (design notes).
 
-- Whole CI: `.ci/run` on a clean clone of be6f969 with an empty HOME took 10 min 43 s of
-  wall time and 4,030 s of user time on an otherwise idle 8-core machine; both
+- Whole CI: `.ci/run` on a clean clone of 739c73d with an empty HOME took 12 min 9 s of
+  wall time and 4,703 s of user time on an otherwise idle 8-core machine; both
   configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune,
-  with the figures in the tables above) and 203 tests passed. Its signoff
-  runs summed to 4,044 s from their logs, against 3,430 s for the same simulations in
-  the `make signoff` run above; the cause of that spread, seen in earlier cuts too, was
-  not looked into. Spread over two cores 4,030 s comes to about 34 minutes, an estimate
-  that was not run [120 minutes].
+  with the figures in the tables above) and 203 tests passed. Its signoff runs summed
+  to 4,740 s from their logs. The same simulations summed to 4,044 s in CI on be6f969
+  and 3,430 s in the `make signoff` run above; the cause of that spread, seen in earlier
+  cuts too, was not looked into, and it leaves the 5,000 s budget about 5% of margin in
+  the slowest of the three. Spread over two cores 4,703 s comes to about 40 minutes, an
+  estimate that was not run [120 minutes].
