@@ -720,6 +720,19 @@ Variable block broke the unseeded .op
    the harness carried the stage-node list. Fix: scripts/unseeded_op.py keeps
    blocks that only set variables and replaces the one that runs the bench.
 
+Stage nodes not found behind a nested include
+   Symptom: with the core given as a netlist file, every whole-chain bench stopped
+   with "expected one definition of lectune_core, found 0". Cause: signoff's
+   cells.spice includes that file, one level below the deck, and
+   scripts/stage_nodes.py read only one level, without quotes. Fix: it follows
+   nested includes, quoted or not, with a test.
+
+Extraction named in the configuration it comes from
+   Symptom: ``signoff extract signoff/lectune.toml lectune_core`` refused to run
+   because the merged netlist that the same configuration names did not exist
+   yet. Fix: ``make core-extracted`` extracts with signoff/lectune_core.toml,
+   which draws from the same GDS, and then merges.
+
 LVS refused the estimated wire loads
    Symptom: LVS of the drawn core failed on "ideal elements" although netgen
    matched every device. Cause: the schematic's cwire capacitors are estimates
