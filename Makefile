@@ -7,7 +7,9 @@ CODE ?= 8
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
+include mk/logic.mk
 include mk/gmid.mk
+include mk/flow.mk
 
 all: sequencer gmid
 
@@ -109,6 +111,21 @@ core-extracted: layout-gds
 .PHONY: crossings
 crossings: sequencer core-extracted
 	$(PYTHON) scripts/crossings.py all
+
+# a code change while running (review R20): power-up at one end code, a step to the other
+# at 4 us, ready and every stage output through the sequencer's re-run; outside CI
+CODE_STEPS = tt:0:15 tt:15:-15 ss_cold:0:15 ss_cold:15:-15
+.PHONY: code-step
+code-step: sequencer core-extracted
+	@mkdir -p build/code_step
+	@for run in $(CODE_STEPS); do \
+	  corner=$${run%%:*}; rest=$${run#*:}; code=$${rest%%:*}; step=$${rest#*:}; \
+	  out=build/code_step/$${corner}_code$${code}_step$${step}; \
+	  $(PYTHON) scripts/block_bench.py benches/code_step.sp --library signoff/lectune.toml --extracted \
+	    --corner $$corner --param code=$$code --param code_step=$$step --out $$out > $$out.txt || exit 1; \
+	  vdd=$$(grep -h '^.param vdd=' $$out/run.sp | tail -1 | cut -d= -f2); \
+	  echo "$$corner, code $$code by $$step: $$($(PYTHON) scripts/code_step.py --dir $$out --vdd $$vdd | tr '\n' ' ')"; \
+	done
 
 # the ac bench's .op with and without the seeding: resets and ready at each (tt, code 0)
 AC_RUN = build/signoff/lectune.sim.ac/spec/ac

@@ -16,20 +16,28 @@ iiref iref 0 dc 10u pwl(0 0 0.1u 10u)
 * early high, phase low) while the supply ramps, and lets go at 80 ns; a crossing run
 * outside CI. Each current holds one side of a slave latch.
 .param wake_released=0
-ifwake_late_q 0 xtop.xseq.x_24_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_late_qb xtop.xseq.x_24_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_early_q 0 xtop.xseq.x_23_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_early_qb xtop.xseq.x_23_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_phase1_q xtop.xseq.x_22_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_phase1_qb 0 xtop.xseq.x_22_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_phase0_q xtop.xseq.x_21_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
-ifwake_phase0_qb 0 xtop.xseq.x_21_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_late_q 0 xtop.xseq.x_51_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_late_qb xtop.xseq.x_51_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_early_q 0 xtop.xseq.x_50_.a_1108_47_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_early_qb xtop.xseq.x_50_.a_1283_21_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase1_q xtop.xseq.x_49_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase1_qb 0 xtop.xseq.x_49_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase0_q xtop.xseq.x_48_.a_1108_47_h 0 pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
+ifwake_phase0_qb 0 xtop.xseq.x_48_.a_1283_21_h pwl(0 0 1n {100u*wake_released} 80n {100u*wake_released} 81n 0)
 
-* code bits
-vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
-vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 dc {vdd*floor(code/8)}
+* code bits; code_step, where a bench sets it, moves the code by that much at step_us,
+* and the DC values are then the new code's
+.param code_step=0
+.param step_us=1e6
+.func codebit(value, bit) {floor(value/2**bit) - 2*floor(value/2**(bit+1))}
+vcode0 code0 0 dc {vdd*codebit(code+code_step, 0)}
++ pwl(0 {vdd*codebit(code, 0)} {step_us*1u} {vdd*codebit(code, 0)} {step_us*1u+1n} {vdd*codebit(code+code_step, 0)})
+vcode1 code1 0 dc {vdd*codebit(code+code_step, 1)}
++ pwl(0 {vdd*codebit(code, 1)} {step_us*1u} {vdd*codebit(code, 1)} {step_us*1u+1n} {vdd*codebit(code+code_step, 1)})
+vcode2 code2 0 dc {vdd*codebit(code+code_step, 2)}
++ pwl(0 {vdd*codebit(code, 2)} {step_us*1u} {vdd*codebit(code, 2)} {step_us*1u+1n} {vdd*codebit(code+code_step, 2)})
+vcode3 code3 0 dc {vdd*codebit(code+code_step, 3)}
++ pwl(0 {vdd*codebit(code, 3)} {step_us*1u} {vdd*codebit(code, 3)} {step_us*1u+1n} {vdd*codebit(code+code_step, 3)})
 
 * mixer output through 200 ohm; the tone is set by alter where a bench needs one
 vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0 1e6 0)

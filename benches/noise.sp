@@ -12,7 +12,7 @@ if $?seeded
   let worst = 0
   let k = 0
   foreach node $stagenodes
-    let dev = abs(v($node) - tran1.tranend[k])
+    let dev = abs(v($node) - tran2.tranend[k])
     if dev > worst
       let worst = dev
       set worst_node = $node
@@ -49,10 +49,10 @@ if $?seeded
     write noise_contrib.raw
   end
 else
-  if $?stagenodes
-    * transient from power-up
+  if $?continued
+    * the rest of the 5 us, from the snapshot with every source at its settled value
     save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-    tran 1n 5u
+    tran 1n 3.8u 0 50n uic
     let tranend = vector($stagecount)
     let k = 0
     foreach node $stagenodes
@@ -60,13 +60,25 @@ else
       let k = k + 1
     end
     wrnodev snap.ic
-    shell python3 $ROOT/scripts/seed_op.py snap.ic staged.sp seeded.sp
+    shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
     set seeded
     source seeded.sp
   else
-    * name the stage nodes for the core that this run simulates
-    shell python3 $ROOT/scripts/stage_nodes.py run.sp staged.sp
-    source staged.sp
+    * name the stage nodes for the core that this run simulates. Sourcing the
+    * control-only file makes an empty circuit, which remcirc drops again.
+    shell python3 $ROOT/scripts/stage_nodes.py run.sp nodes.sp
+    source nodes.sp
+    remcirc
+
+    * Power-up and release in 1 ns steps, which the flip-flops need (design
+    * notes). The sequence ends by 0.9 us at every corner, so the transient
+    * goes on from 1.2 us with free steps.
+    save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
+    tran 1n 1.2u
+    wrnodev early.ic
+    shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp
+    set continued
+    source continued.sp
   end
 end
 .endc

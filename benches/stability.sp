@@ -216,7 +216,7 @@ if $?seeded
 else
   * transient from power-up
   save $fixturenodes
-  tran 2n 3u
+  tran 2n 3u 0 50n
   let tranend = vector(20)
   let k = 0
   foreach node $fixturenodes

@@ -15,24 +15,38 @@ if $?seeded
   op
   wrdata final_code{$start_code}.dat $stagenodes
 else
-  if $?stagenodes
+  if $?continued
+    * the rest of the 6 us, from the snapshot with every source at its settled value
+    save ready $stagenodes
+    tran 1n 4.8u 0 50n uic
+    wrdata settle_code{$start_code}_continued.dat ready $stagenodes
+    wrnodev snap.ic
+    shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic run.sp seeded.sp
+    set seeded
+    source seeded.sp
+    unset seeded
+  else
+    * name the stage nodes for the core that this run simulates. Sourcing the
+    * control-only file makes an empty circuit, which remcirc drops again.
+    shell python3 $ROOT/scripts/stage_nodes.py run.sp nodes.sp
+    source nodes.sp
+    remcirc
+
     foreach start_code 0 15
       alterparam code = $start_code
       reset
-      * transient from power-up
+      * Power-up and release in 1 ns steps, which the flip-flops need (design
+      * notes). The sequence ends by 0.9 us at every corner, so the transient
+      * goes on from 1.2 us with free steps.
       save ready $stagenodes
-      tran 1n 6u
+      tran 1n 1.2u
       wrdata settle_code{$start_code}.dat ready $stagenodes
-      wrnodev snap.ic
-      shell python3 $ROOT/scripts/seed_op.py --param code=$start_code snap.ic staged.sp seeded.sp
-      set seeded
-      source seeded.sp
-      unset seeded
+      wrnodev early.ic
+      shell python3 $ROOT/scripts/seed_op.py --continue --param code=$start_code early.ic run.sp continued.sp
+      set continued
+      source continued.sp
+      unset continued
     end
-  else
-    * name the stage nodes for the core that this run simulates
-    shell python3 $ROOT/scripts/stage_nodes.py run.sp staged.sp
-    source staged.sp
   end
 end
 .endc

@@ -20,7 +20,7 @@ CONFIG = "signoff/lectune.toml"
 
 POST = {
     "ac": ["python3", "scripts/passband.py"],
-    "startup": ["python3", "scripts/settle.py", "--runs", "code0,code15"],
+    "startup": ["python3", "scripts/settle.py", "--runs", "code0,code15", "--continued"],
 }
 
 # crossing: (bench, corner, extra parameters)

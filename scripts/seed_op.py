@@ -3,6 +3,11 @@
 
 --param NAME=VALUE sets every '.param NAME=...' line of the copy, for a bench that runs
 its circuit again at another parameter value.
+
+--continue writes .ic lines instead, and takes every independent source's transient
+waveform out, so that each holds its DC value (the settled one, in the bench harness).
+A transient of that copy with uic goes on from the snapshot, and can take long steps
+once the sequencer's flip-flops no longer switch.
 """
 import re
 import sys
@@ -25,6 +30,53 @@ def nodesets(snapshot_text):
     if not lines:
         raise ValueError("snapshot holds no node voltages")
     return lines
+
+
+def initial_conditions(snapshot_text):
+    return [line.replace(".nodeset", ".ic", 1) for line in nodesets(snapshot_text)]
+
+
+WAVEFORM = re.compile(r"\b(pwl|pulse|sin|exp|sffm|am)\s*\(", re.IGNORECASE)
+
+
+def without_waveform(line):
+    """An independent source's line with its transient functions taken out."""
+    while True:
+        match = WAVEFORM.search(line)
+        if not match:
+            break
+        end = match.end()
+        depth = 1
+        while depth:
+            if end >= len(line):
+                raise ValueError(f"unbalanced parentheses in source line: {line!r}")
+            depth += {"(": 1, ")": -1}.get(line[end], 0)
+            end += 1
+        line = (line[:match.start()] + line[end:]).rstrip()
+    if len(line.split()) < 4:
+        # a source given by its waveform alone holds zero
+        line += " dc 0"
+    return line
+
+
+def held_sources(deck_text):
+    """The deck with '+' continuations joined and every top-level V and I source held at DC."""
+    lines = re.sub(r"\n\+", " ", deck_text).splitlines()
+    depth = 0
+    control = False
+    for index, line in enumerate(lines):
+        word = line.split()[0].lower() if line.split() else ""
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth -= 1
+        elif not control and depth == 0 and index > 0 and word[:1] in ("v", "i"):
+            lines[index] = without_waveform(line)
+    return "\n".join(lines) + "\n"
 
 
 def seeded_deck(deck_text, seeds):
@@ -56,22 +108,28 @@ def set_param(deck_text, assignment):
 def main(argv):
     arguments = list(argv[1:])
     assignments = []
+    carry_on = arguments[:1] == ["--continue"]
+    if carry_on:
+        arguments = arguments[1:]
     while arguments[:1] == ["--param"]:
         if len(arguments) < 2:
             break
         assignments.append(arguments[1])
         arguments = arguments[2:]
     if len(arguments) != 3:
-        sys.stderr.write("usage: seed_op.py [--param NAME=VALUE ...] SNAPSHOT DECK OUT\n")
+        sys.stderr.write("usage: seed_op.py [--continue] [--param NAME=VALUE ...] SNAPSHOT DECK OUT\n")
         return 2
     snapshot, deck, out = arguments
     try:
         with open(snapshot) as handle:
-            seeds = nodesets(handle.read())
+            snapshot_text = handle.read()
+        seeds = initial_conditions(snapshot_text) if carry_on else nodesets(snapshot_text)
         with open(deck) as handle:
             deck_text = handle.read()
         for assignment in assignments:
             deck_text = set_param(deck_text, assignment)
+        if carry_on:
+            deck_text = held_sources(deck_text)
         text = seeded_deck(deck_text, seeds)
     except (OSError, ValueError) as error:
         sys.stderr.write(f"seed_op: {error}\n")

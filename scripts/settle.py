@@ -2,6 +2,8 @@
 """Settling of every stage output after enable, from settle.dat and final.dat (wrdata after the op).
 
 With --runs A,B it reads settle_A.dat and final_A.dat, then B's, and reports the worst run.
+With --continued each transient comes in two parts, settle_A.dat from power-up and
+settle_A_continued.dat, a transient whose time starts again at zero where the first ended.
 """
 
 import argparse
@@ -78,6 +80,18 @@ def read_transient(path):
         row = int(np.argmax(np.diff(data[:, 0]) <= 0)) + 3
         raise MeasureError(f"{path}:{row}: time does not increase")
     return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def joined(first, second):
+    """Two parts of one transient as one, the second's time moved on by the first's end."""
+    if list(first) != list(second):
+        raise MeasureError("the continued transient holds other vectors than the first part")
+    start = first["time"][-1]
+    keep = second["time"] > 0
+    if not np.any(keep):
+        raise MeasureError("the continued transient has no sample after its start")
+    return {name: np.concatenate([first[name], second[name][keep] + (start if name == "time" else 0)])
+            for name in first}
 
 
 def read_operating_point(path):
@@ -160,6 +174,8 @@ def main(argv=None):
     parser.add_argument("--ready-by-us", type=float, default=0.8)
     parser.add_argument("--last-tolerance-mv", type=float, default=5.0)
     parser.add_argument("--vdd", default=None, help="supply in volts (default: $SIGNOFF_VDD)")
+    parser.add_argument("--continued", action="store_true",
+                        help="each transient goes on in settle_NAME_continued.dat")
     parser.add_argument("--runs", default="",
                         help="comma-separated run names: settle_NAME.dat and final_NAME.dat for "
                              "each, the worst of them reported (default: settle.dat and final.dat)")
@@ -193,6 +209,9 @@ def main(argv=None):
         for name in names:
             suffix = f"_{name}" if name else ""
             transient = read_transient(directory / f"settle{suffix}.dat")
+            if arguments.continued:
+                transient = joined(transient,
+                                   read_transient(directory / f"settle{suffix}_continued.dat"))
             final, scale = read_operating_point(directory / f"final{suffix}.dat")
             results[name] = measure(transient, final, vdd, arguments.en_us, arguments.window_us,
                                     arguments.ready_by_us, arguments.last_tolerance_mv)

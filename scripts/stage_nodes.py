@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Copy a whole-chain deck with its stage-node list named for the core it simulates.
+"""Write the stage-node list of a whole-chain deck, named for the core it simulates.
 
 The harness names each stage's floating gate and output as in the schematic
 (xtop.xcore.xbp1.fg1p). An extracted core is one flat subcircuit whose nets are
-named with underscores (xtop.xcore.xbp1_fg1p). The copy sets ``stagenodes`` in a
-control block right after its title, so every later block sees the right names.
+named with underscores (xtop.xcore.xbp1_fg1p). The output is a control-only deck
+that sets ``stagenodes``; the bench sources it and drops the empty circuit that
+sourcing makes, which costs far less than parsing the whole deck again.
 """
 import re
 import sys
@@ -62,12 +63,9 @@ def flat_name(name):
     return CORE_PREFIX + name[len(CORE_PREFIX):].replace(".", "_")
 
 
-def staged_deck(deck_text, names):
-    lines = deck_text.splitlines()
-    if not lines or not any(line.strip().lower() == ".end" for line in lines):
-        raise ValueError("deck has no .end line")
-    block = [".control", f"set stagenodes = ( {' '.join(names)} )", ".endc"]
-    return "\n".join(lines[:1] + block + lines[1:]) + "\n"
+def control_deck(names):
+    return "\n".join(["* stage nodes", ".control", f"set stagenodes = ( {' '.join(names)} )",
+                      ".endc", ".end"]) + "\n"
 
 
 def main(argv):
@@ -79,7 +77,7 @@ def main(argv):
         names = schematic_names(text)
         if core_is_flat(text):
             names = [flat_name(name) for name in names]
-        Path(argv[2]).write_text(staged_deck(Path(argv[1]).read_text(), names))
+        Path(argv[2]).write_text(control_deck(names))
     except (OSError, ValueError) as error:
         print(f"stage_nodes.py: error: {error}", file=sys.stderr)
         return 1

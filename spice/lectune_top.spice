@@ -8,7 +8,8 @@
 
 xbias iref code0 code1 code2 code3 en clk_en vt_n vw_n vf_n vf_p vb_n clk bias_ok vdd vss
 + lectune_bias
-xseq clk_sharp en bias_ok clk_en rst1 rst2 rst3 ready vdd vss lectune_sequencer
+xseq clk_sharp en bias_ok code3 code2 code1 code0 clk_en rst1 rst2 rst3 ready vdd vss
++ lectune_sequencer
 * The ring's own edges take about 3 ns, long enough for one flip-flop to
 * see another's new state at the same edge. Two inverters sharpen them.
 xclkinv1n clk_bar clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15

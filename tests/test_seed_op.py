@@ -93,3 +93,51 @@ def test_param_absent_from_deck_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPT), "--param", "code=15", str(snap), str(deck), str(out)])
     assert result.returncode != 0
     assert not out.exists()
+
+
+CONTINUED_DECK = """* bench
+vvdd vdd 0 dc {vdd}
++ pwl(0 0 0.1u {vdd})
+iwake 0 x pwl(0 0 1n {100u*wake} 80n 0)
+vcode0 code0 0 dc {vdd*bit(code, 0)} pwl(0 {vdd*bit(code, 0)} {t*1u} {vdd*bit(code+s, 0)})
+vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0 1e6 0)
+.subckt cell a b
+vinner a b pwl(0 0 1n 1)
+.ends
+.control
+if $?seeded
+  op
+end
+.endc
+.end
+"""
+
+
+def test_continue_holds_every_source_at_dc():
+    out = seed_op.held_sources(CONTINUED_DECK).splitlines()
+    assert out[1] == "vvdd vdd 0 dc {vdd}"
+    assert out[2] == "iwake 0 x dc 0"
+    assert out[3] == "vcode0 code0 0 dc {vdd*bit(code, 0)}"
+    assert out[4] == "vsrcp srcp 0 dc 0.9 ac 0.5"
+    # sources inside a subcircuit and control lines stay as written
+    assert "vinner a b pwl(0 0 1n 1)" in out
+    assert "if $?seeded" in out
+
+
+def test_continue_cli_writes_ic_lines(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(SNAPSHOT)
+    deck = tmp_path / "run.sp"
+    deck.write_text(CONTINUED_DECK)
+    out = tmp_path / "continued.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--continue", str(snap), str(deck), str(out)])
+    assert result.returncode == 0
+    lines = out.read_text().splitlines()
+    assert lines[1] == ".ic v(xtop.xcore.a1p)=0.71"
+    assert not [line for line in lines if line.startswith(".nodeset")]
+    assert "vvdd vdd 0 dc {vdd}" in lines
+
+
+def test_continue_unbalanced_waveform_fails():
+    with pytest.raises(ValueError):
+        seed_op.held_sources("* t\nvbad a 0 dc 1 pwl(0 0 1n {x*(2}\n.end\n")

@@ -335,3 +335,41 @@ def test_bad_run_list_fails(tmp_path, runs):
     write_named_run(tmp_path, "code0", nominal(time), {"out1": 0.9})
     result = run(tmp_path, "--runs", runs)
     assert result.returncode != 0
+
+
+# a transient in two parts
+
+def split_run(directory, columns, final, at):
+    """Write the run as settle.dat up to 'at' and settle_continued.dat from there, restarted at 0."""
+    time = columns["time"]
+    first = {name: values[time <= at] for name, values in columns.items()}
+    second = {name: values[time >= at] for name, values in columns.items()}
+    second["time"] = second["time"] - at
+    write_run(directory, second, final)
+    (directory / "settle_continued.dat").write_text((directory / "settle.dat").read_text())
+    write_run(directory, first, final)
+
+
+def test_continued_run_reads_as_one(tmp_path):
+    time = sample_times()
+    columns = nominal(time, error=0.1)
+    split_run(tmp_path, columns, {"out1": 0.9}, at=1.2e-6)
+    figures, _ = parse(run(tmp_path, "--continued"))
+    expected = 0.1 * math.exp(-2.0e-6 / TAU) * 1e3
+    assert figures["settle_error_mv"] == pytest.approx(expected, rel=1e-3)
+    assert figures["ready_us"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_continued_part_missing_fails(tmp_path):
+    time = sample_times()
+    write_run(tmp_path, nominal(time), {"out1": 0.9})
+    assert run(tmp_path, "--continued").returncode != 0
+
+
+def test_continued_part_with_other_vectors_fails(tmp_path):
+    time = sample_times()
+    columns = nominal(time)
+    split_run(tmp_path, columns, {"out1": 0.9}, at=1.2e-6)
+    text = (tmp_path / "settle_continued.dat").read_text().replace("out1", "out2", 1)
+    (tmp_path / "settle_continued.dat").write_text(text)
+    assert run(tmp_path, "--continued").returncode != 0

@@ -42,32 +42,33 @@ def staged_names(path):
 
 def test_schematic_core_keeps_the_dotted_names(tmp_path):
     deck = write_run(tmp_path, SCHEMATIC_CORE)
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 0
-    assert staged_names(tmp_path / "staged.sp") == [
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 0
+    assert staged_names(tmp_path / "nodes.sp") == [
         "xtop.xcore.xgain.fgp", "xtop.xcore.g1p", "xtop.xcore.xbp1.fg1p", "xtop.corep", "outp"]
 
 
 def test_extracted_core_takes_the_flat_names(tmp_path):
     deck = write_run(tmp_path, FLAT_CORE)
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 0
-    lines = (tmp_path / "staged.sp").read_text().splitlines()
-    # the block comes right after the title, ahead of the harness's own
-    assert lines[0] == "* bench" and lines[1] == ".control"
-    assert staged_names(tmp_path / "staged.sp") == [
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 0
+    lines = (tmp_path / "nodes.sp").read_text().splitlines()
+    # a control block and nothing else, so sourcing it makes an empty circuit
+    assert lines[0].startswith("*") and lines[1] == ".control" and lines[-1] == ".end"
+    assert not [line for line in lines[2:-2] if not line.startswith("set ")]
+    assert staged_names(tmp_path / "nodes.sp") == [
         "xtop.xcore.xgain_fgp", "xtop.xcore.g1p", "xtop.xcore.xbp1_fg1p", "xtop.corep", "outp"]
 
 
 def test_two_core_definitions_fail(tmp_path):
     deck = write_run(tmp_path, SCHEMATIC_CORE + FLAT_CORE)
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 1
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 1
 
 
 def test_missing_include_or_list_fails(tmp_path):
     deck = write_run(tmp_path, FLAT_CORE)
     (tmp_path / "harness.inc").write_text(".control\nset other = ( a )\n.endc\n")
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 1
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 1
     (tmp_path / "harness.inc").unlink()
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 1
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 1
 
 
 def test_core_in_a_nested_quoted_include(tmp_path):
@@ -75,5 +76,5 @@ def test_core_in_a_nested_quoted_include(tmp_path):
     (tmp_path / "extra").mkdir()
     (tmp_path / "extra" / "core.spice").write_text(FLAT_CORE)
     (tmp_path / "cells.spice").write_text(f'.include "{tmp_path / "extra" / "core.spice"}"\n')
-    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "staged.sp")]) == 0
-    assert staged_names(tmp_path / "staged.sp")[0] == "xtop.xcore.xgain_fgp"
+    assert stage_nodes.main(["stage_nodes.py", str(deck), str(tmp_path / "nodes.sp")]) == 0
+    assert staged_names(tmp_path / "nodes.sp")[0] == "xtop.xcore.xgain_fgp"

@@ -6,11 +6,17 @@ lectune_sequencer start-up bench (sky130_fd_sc_hd gates, tt)
 
 * Supplies and stimulus
 vvdd vdd 0 pwl(0 0 50n 1.8)
-ven en 0 pwl(0 0 200n 0 201n 1.8 1200n 1.8 1201n 0 1500n 0 1501n 1.8)
+ven en 0 pwl(0 0 200n 0 201n 1.8 1500n 1.8 1501n 0 1800n 0 1801n 1.8)
 vbias bias_ok 0 pwl(0 0 300n 0 301n 1.8)
 vclk clk 0 pulse(0 1.8 62.5n 1n 1n 24n 50n)
 
-xseq clk en bias_ok clk_en rst1 rst2 rst3 ready vdd 0 lectune_sequencer
+* code 0 until 0.8 us, then 5
+vcode0 code0 0 pwl(0 0 800n 0 801n 1.8)
+vcode1 code1 0 dc 0
+vcode2 code2 0 pwl(0 0 800n 0 801n 1.8)
+vcode3 code3 0 dc 0
+
+xseq clk en bias_ok code3 code2 code1 code0 clk_en rst1 rst2 rst3 ready vdd 0 lectune_sequencer
 
 * Output loads
 crst1 rst1 0 5f
@@ -22,13 +28,19 @@ cclk_en clk_en 0 5f
 .control
 set num_threads=1
 option noinit
-tran 0.1n 2u
+tran 0.1n 2.5u
 
 * A failed meas leaves its vector at -1, which is checked at the end.
 let t_rst1_fall = -1
 let t_rst2_fall = -1
 let t_rst3_fall = -1
 let t_ready_rise = -1
+let t_code_ready_fall = -1
+let t_code_rst1_rise = -1
+let t_code_rst2_rise = -1
+let t_code_rst3_rise = -1
+let t_code_clk_en_rise = -1
+let t_code_rst3_fall = -1
 let t_again_rst3_fall = -1
 let wait_rst1 = -1
 let wait_clk_en = -1
@@ -57,24 +69,45 @@ let rst2_periods = (t_rst2_fall - 300.5n)/50n
 let rst3_periods = (t_rst3_fall - 300.5n)/50n
 print rst1_periods rst2_periods rst3_periods
 
-* Reset held by bias_ok, then by en low from 1.2 us
+* Code change at 0.8 us, while released: every reset and ready move through gates alone
+meas tran t_code_ready_fall when v(ready)=0.9 fall=1
+meas tran t_code_rst1_rise when v(rst1)=0.9 rise=1 td=790n
+meas tran t_code_rst2_rise when v(rst2)=0.9 rise=1 td=790n
+meas tran t_code_rst3_rise when v(rst3)=0.9 rise=1 td=790n
+meas tran t_code_clk_en_rise when v(clk_en)=0.9 rise=1 td=790n
+let code_ready_fall_ns = (t_code_ready_fall - 800.5n)*1e9
+let code_rst1_rise_ns = (t_code_rst1_rise - 800.5n)*1e9
+let code_rst2_rise_ns = (t_code_rst2_rise - 800.5n)*1e9
+let code_rst3_rise_ns = (t_code_rst3_rise - 800.5n)*1e9
+let code_clk_en_rise_ns = (t_code_clk_en_rise - 800.5n)*1e9
+print code_ready_fall_ns code_rst1_rise_ns code_rst2_rise_ns code_rst3_rise_ns code_clk_en_rise_ns
+
+* Re-run after the code change, one edge longer for the reload
+* The first edge comes 12.5 ns after the change, so edge n is at n - 0.75 periods.
+meas tran t_code_rst3_fall when v(rst3)=0.9 fall=2
+let code_rst3_periods = (t_code_rst3_fall - 800.5n)/50n
+print code_rst3_periods
+
+* Reset held by bias_ok, then by en low from 1.5 us
 meas tran wait_rst1 find v(rst1) at=280n
 meas tran wait_clk_en find v(clk_en) at=280n
-meas tran en_low_rst1 find v(rst1) at=1.4u
-meas tran en_low_rst2 find v(rst2) at=1.4u
-meas tran en_low_rst3 find v(rst3) at=1.4u
-meas tran en_low_ready find v(ready) at=1.4u
-meas tran en_low_clk_en find v(clk_en) at=1.4u
+meas tran en_low_rst1 find v(rst1) at=1.7u
+meas tran en_low_rst2 find v(rst2) at=1.7u
+meas tran en_low_rst3 find v(rst3) at=1.7u
+meas tran en_low_ready find v(ready) at=1.7u
+meas tran en_low_clk_en find v(clk_en) at=1.7u
 
-* Second release, en returns at 1.5 us
-meas tran t_again_rst3_fall when v(rst3)=0.9 fall=2
+* Third release, en returns at 1.8 us with code 5, which the reset took out of the copy
+meas tran t_again_rst3_fall when v(rst3)=0.9 fall=3
 let again_rst3_fall_us = t_again_rst3_fall*1e6
 print again_rst3_fall_us
-meas tran clk_en_final find v(clk_en) at=2u
+meas tran clk_en_final find v(clk_en) at=2.5u
 
 * Failed measurements
 let missing = (t_rst1_fall lt 0) + (t_rst2_fall lt 0) + (t_rst3_fall lt 0)
 let missing = missing + (t_ready_rise lt 0) + (t_again_rst3_fall lt 0)
+let missing = missing + (t_code_ready_fall lt 0) + (t_code_rst1_rise lt 0) + (t_code_rst2_rise lt 0)
+let missing = missing + (t_code_rst3_rise lt 0) + (t_code_clk_en_rise lt 0) + (t_code_rst3_fall lt 0)
 let missing = missing + (wait_rst1 lt -0.5) + (wait_clk_en lt -0.5)
 let missing = missing + (en_low_rst1 lt -0.5) + (en_low_rst2 lt -0.5) + (en_low_rst3 lt -0.5)
 let missing = missing + (en_low_ready lt -0.5) + (en_low_clk_en lt -0.5) + (clk_en_final lt -0.5)
