@@ -570,6 +570,16 @@ named.
    stage settled within 11.8 mV (ss_cold) and 22.4 mV (ff_hot) of its final level
    2 us after enable, both end codes, against 50 mV.
 
+``make code-step`` (commit ea17c10, core extracted)
+   Power-up at one end code, then a step to the other at 4 us. ready fell 0.8 to
+   1.2 ns after the step, the sequencer re-ran its releases, and ready rose again
+   0.31 us (tt) and 0.42 us (ss_cold) after it. From 2 us after the step every stage
+   output stayed within 3.6 mV of its level at the new code (the settling row's
+   50 mV applied to a code step). When ready rose again the largest distance was
+   64.8 mV (tt, 0 to 15), 42.5 mV (tt, 15 to 0), 100.8 mV (ss_cold, 0 to 15) and
+   84.9 mV (ss_cold, 15 to 0), on BP2's A1 or A2 output, which then settles as after
+   enable.
+
 ``make cell-bench`` (commit 76263a7, A1's sizes with six tail units)
    f_L 0.24 to 0.38 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
    Every device keeps its margin at every run except the tail at ss_cold, code 15
@@ -694,6 +704,56 @@ Fix
    The same run took 37 s and gave the same figures to four digits (centre
    61.026 MHz, peak 10.552 dB, both netlists). ``make core-extracted`` writes the
    merged netlist that signoff/lectune.toml names.
+
+Ready high through a code change
+--------------------------------
+
+Symptom
+   A code step while running moved every stage's trip point, and the later stages
+   were driven into a rail for about a microsecond while ready stayed high (second
+   review, R20).
+
+Cause
+   The sequencer saw only en and bias_ok, so nothing told it that the stages were
+   no longer at their balance.
+
+Fix
+   The sequencer keeps a copy of the code. A code that differs from it clears the
+   counter asynchronously, asserts every reset and drops ready within a gate delay,
+   and runs the ring; the next edge reloads the copy and the releases run again
+   (nine edges in all). ``make code-step`` records a step each way at tt and
+   ss_cold; see "Runs outside CI".
+
+Whole-chain runs twice as slow with the code register
+-----------------------------------------------------
+
+Symptom
+   The ac bench at tt took 61 s of CPU time once the sequencer held the code copy,
+   against 31 s before; the start-up bench at tt took 111 s. At that rate the whole
+   signoff run would have needed well over its 5,000 s.
+
+Cause
+   The code copy, its load multiplexers and the compare took the sequencer from 199
+   to 431 transistors, and every one of them is evaluated at each of the 5,600 steps
+   that a 1 ns cap makes of a 5 us transient. About half of that run is the release
+   sequence itself (1,890 steps in the first 1.2 us at tt).
+
+Fix
+   The flip-flops need the 1 ns cap only while the ring runs, which ends by 0.9 us
+   after the supply ramp at every corner. The whole-chain benches now run to 1.2 us
+   with the cap, write a snapshot, and go on from it in a copy of the deck whose
+   sources hold their settled DC values, with ``.ic`` from the snapshot, ``uic`` and
+   free steps (``seed_op.py --continue``); the start-up bench joins the two parts
+   (``settle.py --continued``). At tt, code 13 the continued run ended within 0.34 mV
+   of the single 5 us run at every sequencer node and within 0.01 mV at every core
+   node, and the ac bench at tt, code 0 gave the same figures (17.507 MHz,
+   18.627 dB) in 31 s. The stage-node list now comes from a control-only file
+   (``source`` and ``remcirc``), which saves one parse of the deck, about 4 s.
+   Tried and dropped: a 50 ns cap over the whole run (2 ns already released rst2
+   and rst3 one edge early at tt), a grid of 1 ns breakpoints over the first 1.2 us
+   (right sequence, but as many steps as the cap), a 10 to 40 MHz sine on a
+   dummy capacitor for the first 1.2 us to pace the step (wrong sequence), and KLU for the transient (under 5%
+   faster, and one start-up run counted one edge more).
 
 Bench and layout failures of the second cut
 ===========================================
