@@ -111,8 +111,11 @@ sequence.
      - The clock stops on a decode of the released state, and every state
        reaches it. The sequencer is also held in reset until the bias block
        reports current (S1).
-     - The Icarus bench from every flip-flop state comes with the logic
-       bench, which is not built yet.
+     - ``logic_reset``: scripts/logic_bench.py loads every state of the eight
+       flip-flops (state and code copy) with each of the 16 codes, on the RTL
+       and on the synthesised netlist in Icarus, and counts every run that is
+       not released with the clock stopped within nine edges and every X or
+       Z output after reset (``unknown_outputs``, 0).
    * - S1
      - With en tied to the ramping supply, nothing resets the counter, and a
        power-up in the released state releases every stage before the bias
@@ -217,8 +220,10 @@ further cases held. The second cut answers them.
    * - R18
      - CI would not fit a 2-core machine.
      - major
-     - 1 ns step cap with ``trtol=1`` instead of 0.2 ns (design notes); the
-       ring fault aims at ``function_typical``.
+     - 1 ns step cap with ``trtol=1`` instead of 0.2 ns, and only while the
+       sequencer counts: the whole-chain benches go on from a snapshot at
+       1.2 us with free steps (design notes). The ring fault aims at
+       ``function_typical``.
      - The README gives the CPU time of the whole run.
    * - R19
      - The centre is read on a 2.3% grid.
@@ -229,8 +234,16 @@ further cases held. The second cut answers them.
    * - R20
      - A code change rails the later stages while ready stays high.
      - major
-     - Not built in this cut.
-     - code_change stands in signoff/pending.
+     - The sequencer keeps a copy of the code. A code that differs asserts
+       every reset, drops ready and restarts the ring at once, and the
+       releases run again from the next edge.
+     - ``logic_bench``: the self-checking Icarus bench changes the code
+       during the count, at release, with the clock stopped and several
+       times in a row, on the RTL and the netlist (``failures``, 0), and the
+       planted fault code_compare_without_lsb must make it fail. ``make
+       code-step`` runs the whole chain through a step each way at tt and
+       ss_cold: ready falls within 1.2 ns and every stage is within 3.6 mV of
+       its new level 2 us after the step (design notes).
    * - R21
      - A second passband near 4 MHz at code 8.
      - minor

@@ -2,8 +2,9 @@
 """Run a block bench at one of the project's corners, outside signoff.
 
 The deck carries no model line. We prepend the kit's model files for the corner,
-its temperature and supply, and a mismatch seed where one is asked for, then run
-ngspice in the run folder and print the lines of the form 'name = number'.
+its temperature and supply, and a mismatch seed where one is asked for, write the
+deck's own includes into it as signoff does, then run ngspice in the run folder with
+the kit's compatibility mode and print the lines of the form 'name = number'.
 """
 import argparse
 import os
@@ -31,6 +32,10 @@ CORNERS = {
 }
 
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) += +([-+0-9.eE]+)\s*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+# the kit's BSIM mode for multi-finger devices (nf), which signoff sets in every run folder
+SPICEINIT = "set ngbehavior=hsa\n"
 
 
 def header(corner, seed=None):
@@ -88,9 +93,31 @@ def library_files(config_path, extracted=False):
     return files
 
 
+def inlined(deck_text, depth=0):
+    """The deck with each of its own .include lines replaced by the file's text.
+
+    A continued transient (seed_op.py --continue) holds only the sources that the deck
+    itself holds, so the harness's supply and enable must be part of it.
+    """
+    if depth > 4:
+        raise ValueError("includes nested too deep")
+    lines = []
+    for line in deck_text.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            lines.append(line)
+            continue
+        path = Path(match.group(1).strip("\"'"))
+        if not path.is_file():
+            raise ValueError(f"included file {path} not found")
+        lines.extend(inlined(path.read_text(), depth + 1).splitlines())
+    return "\n".join(lines) + "\n"
+
+
 def corner_deck(deck_text, corner, seed=None, params=(), includes=()):
     """The deck with the corner's header after its title and its own vdd and params replaced."""
     lines = deck_text.replace("$ROOT", str(REPO)).splitlines()
+    lines = lines[:1] + inlined("\n".join(lines[1:])).splitlines()
     if not lines or not any(line.strip().lower() == ".end" for line in lines):
         raise ValueError("deck has no .end line")
     body = []
@@ -143,6 +170,7 @@ def main(argv):
     run = out / "run.sp"
     includes = library_files(args.library, args.extracted) if args.library else ()
     run.write_text(corner_deck(deck, args.corner, args.seed, params, includes))
+    (out / ".spiceinit").write_text(SPICEINIT)
     env = dict(os.environ, ROOT=str(REPO))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, env=env,
                             capture_output=True, text=True)

@@ -32,7 +32,8 @@ def test_slow_cold_header_takes_the_corner_values():
     # the corner's supply comes after the deck's own, so it wins
     assert lines.index(".param vdd=1.62") > lines.index(".param vdd=1.8 code=0")
     assert lines.index(".param vdd=1.62") < lines.index(".control")
-    assert f".include {REPO}/spice/lectune_cspfg.spice" in lines
+    # the deck's own includes are written in, so the cell's subcircuit is in the text
+    assert ".subckt lectune_cspfg_follower fg out vf_n vf_p rst rstb vdd vss units=1" in lines
 
 
 def test_fast_hot_low_supply_crossing():
@@ -86,3 +87,18 @@ def test_library_with_a_missing_schematic_fails(tmp_path):
     config.write_text('[library]\ncells = ["lectune_nothing"]\nschematic = "spice/{cell}.spice"\n')
     with pytest.raises(ValueError):
         block_bench.library_files(config)
+
+
+def test_deck_includes_are_written_in(tmp_path):
+    harness = tmp_path / "harness.inc"
+    harness.write_text("vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})\n")
+    deck = f"* bench\n.include {harness}\nr1 vdd 0 1k\n.control\nop\n.endc\n.end\n"
+    text = block_bench.corner_deck(deck, "tt")
+    assert "vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})" in text
+    assert f".include {harness}" not in text
+
+
+def test_missing_deck_include_fails(tmp_path):
+    deck = f"* bench\n.include {tmp_path / 'none.inc'}\n.end\n"
+    with pytest.raises(ValueError):
+        block_bench.corner_deck(deck, "tt")
