@@ -10,6 +10,8 @@ include mk/sequencer.mk
 include mk/logic.mk
 include mk/gmid.mk
 include mk/flow.mk
+include mk/model.mk
+include mk/curves.mk
 
 all: sequencer gmid
 

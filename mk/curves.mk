@@ -11,9 +11,6 @@ CURVE_CORE := build/extracted/lectune_core_merged.spice
 
 curves: curve-response curve-thd curve-startup
 
-$(CURVE_CORE):
-	$(MAKE) core-extracted
-
 # signoff sim exits 1 when a row misses, as it does by design at code 8, so that exit is
 # accepted and curves.py reads each run's own response.dat, which must be there
 curve-response: deps sequencer $(CURVE_CORE)
