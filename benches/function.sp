@@ -6,87 +6,94 @@
 .control
 set num_threads=1
 
-if $?seeded
-  * seeded .op, checked against the transient's last point
-  op
-  let worst = 0
-  let k = 0
-  foreach node $stagenodes
-    let dev = abs(v($node) - tran2.tranend[k])
-    if dev > worst
-      let worst = dev
-      set worst_node = $node
-    end
-    let k = k + 1
-  end
-  let op_check_mv = worst*1000
-  echo "op_check_mv = $&op_check_mv"
-  echo "note: the .op lies farthest from the transient at $worst_node"
-  if worst > 0.005
-    echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
-  else
-    * coarse sweep, then 0.1% steps around its peak
-    ac dec 100 1e5 1e9
-    let gain = db(v(outp)-v(outn))
-    meas ac coarse_hz max_at gain
-    let fine_from = coarse_hz/1.03
-    let fine_to = coarse_hz*1.03
-    ac lin 61 $&fine_from $&fine_to
-    let gain = db(v(outp)-v(outn))
-    meas ac peak_db max gain
-    meas ac centre_hz max_at gain
-    let centre_mhz = centre_hz/1e6
-    let gain_at_centre = 10^(peak_db/20)
-    let amplitude = 0.02
-    let half = amplitude/2
-    let minus_half = -half
-    let period = 1/centre_hz
-    let tstop = 2.5e-6 + 25*period
-    * 32 steps a period are plenty for the fundamental
-    let tmax = period/32
-    echo "tone_mhz = $&centre_mhz"
-    alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 2.5e-6 ]
-    alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 2.5e-6 ]
-    * whole circuit again from power-up, sequencer acting, tone from 2.5 us
-    save srcp srcn outp outn ready
-    tran $&tmax $&tstop 0 $&tmax uic
-    let vin = v(srcp)-v(srcn)
-    let vout = v(outp)-v(outn)
-    set wr_singlescale
-    set wr_vecnames
-    wrdata tone.dat vin vout
-  end
+if $?toned
+  * the tone, from the 5 us snapshot on: the whole circuit has run from power-up with
+  * the sequencer acting, and goes on with every source but the input at its settled value
+  alter @vsrcp[sin] = [ 0.9 $&half $&centre_hz 0.1e-6 ]
+  alter @vsrcn[sin] = [ 0.9 $&minus_half $&centre_hz 0.1e-6 ]
+  save srcp srcn outp outn ready
+  tran $&tmax $&tstop 0 $&tmax uic
+  let vin = v(srcp)-v(srcn)
+  let vout = v(outp)-v(outn)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tone.dat vin vout
 else
-  if $?continued
-    * the rest of the 5 us, from the snapshot with every source at its settled value
-    save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-    tran 1n 3.8u 0 50n uic
-    let tranend = vector($stagecount)
+  if $?seeded
+    * seeded .op, checked against the transient's last point
+    op
+    let worst = 0
     let k = 0
     foreach node $stagenodes
-      let tranend[k] = v($node)[length(time)-1]
+      let dev = abs(v($node) - tran2.tranend[k])
+      if dev > worst
+        let worst = dev
+        set worst_node = $node
+      end
       let k = k + 1
     end
-    wrnodev snap.ic
-    shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
-    set seeded
-    source seeded.sp
+    let op_check_mv = worst*1000
+    echo "op_check_mv = $&op_check_mv"
+    echo "note: the .op lies farthest from the transient at $worst_node"
+    if worst > 0.005
+      echo "note: seeded .op is more than 5 mV from the transient, no small-signal figure"
+    else
+      * coarse sweep, then 0.1% steps around its peak
+      ac dec 100 1e5 1e9
+      let gain = db(v(outp)-v(outn))
+      meas ac coarse_hz max_at gain
+      let fine_from = coarse_hz/1.03
+      let fine_to = coarse_hz*1.03
+      ac lin 61 $&fine_from $&fine_to
+      let gain = db(v(outp)-v(outn))
+      meas ac peak_db max gain
+      meas ac centre_hz max_at gain
+      let centre_mhz = centre_hz/1e6
+      let gain_at_centre = 10^(peak_db/20)
+      let amplitude = 0.02
+      let half = amplitude/2
+      let minus_half = -half
+      let period = 1/centre_hz
+      let tstop = 0.1e-6 + 25*period
+      * 32 steps a period are plenty for the fundamental
+      let tmax = period/32
+      echo "tone_mhz = $&centre_mhz"
+      shell python3 $ROOT/scripts/seed_op.py --continue --keep vsrcp --keep vsrcn snap.ic run.sp tone.sp
+      set toned
+      source tone.sp
+    end
   else
-    * name the stage nodes for the core that this run simulates. Sourcing the
-    * control-only file makes an empty circuit, which remcirc drops again.
-    shell python3 $ROOT/scripts/stage_nodes.py run.sp nodes.sp
-    source nodes.sp
-    remcirc
+    if $?continued
+      * the rest of the 5 us, from the snapshot with every source at its settled value
+      save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
+      tran 1n 3.8u 0 50n uic
+      let tranend = vector($stagecount)
+      let k = 0
+      foreach node $stagenodes
+        let tranend[k] = v($node)[length(time)-1]
+        let k = k + 1
+      end
+      wrnodev snap.ic
+      shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
+      set seeded
+      source seeded.sp
+    else
+      * name the stage nodes for the core that this run simulates. Sourcing the
+      * control-only file makes an empty circuit, which remcirc drops again.
+      shell python3 $ROOT/scripts/stage_nodes.py run.sp nodes.sp
+      source nodes.sp
+      remcirc
 
-    * Power-up and release in 1 ns steps, which the flip-flops need (design
-    * notes). The sequence ends by 0.9 us at every corner, so the transient
-    * goes on from 1.2 us with free steps.
-    save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
-    tran 1n 1.2u
-    wrnodev early.ic
-    shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp
-    set continued
-    source continued.sp
+      * Power-up and release in 1 ns steps, which the flip-flops need (design
+      * notes). The sequence ends by 0.9 us at every corner, so the transient
+      * goes on from 1.2 us with free steps.
+      save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
+      tran 1n 1.2u
+      wrnodev early.ic
+      shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp
+      set continued
+      source continued.sp
+    end
   end
 end
 .endc

@@ -7,7 +7,8 @@ its circuit again at another parameter value.
 --continue writes .ic lines instead, and takes every independent source's transient
 waveform out, so that each holds its DC value (the settled one, in the bench harness).
 A transient of that copy with uic goes on from the snapshot, and can take long steps
-once the sequencer's flip-flops no longer switch.
+once the sequencer's flip-flops no longer switch. --keep NAME leaves one source's
+waveform in, for a tone that the bench sets with alter.
 """
 import re
 import sys
@@ -59,8 +60,10 @@ def without_waveform(line):
     return line
 
 
-def held_sources(deck_text):
-    """The deck with '+' continuations joined and every top-level V and I source held at DC."""
+def held_sources(deck_text, keep=()):
+    """The deck with '+' continuations joined and every top-level V and I source held at DC,
+    except those named in keep."""
+    keep = {name.lower() for name in keep}
     lines = re.sub(r"\n\+", " ", deck_text).splitlines()
     depth = 0
     control = False
@@ -74,7 +77,7 @@ def held_sources(deck_text):
             depth += 1
         elif word == ".ends":
             depth -= 1
-        elif not control and depth == 0 and index > 0 and word[:1] in ("v", "i"):
+        elif not control and depth == 0 and index > 0 and word[:1] in ("v", "i") and word not in keep:
             lines[index] = without_waveform(line)
     return "\n".join(lines) + "\n"
 
@@ -111,13 +114,18 @@ def main(argv):
     carry_on = arguments[:1] == ["--continue"]
     if carry_on:
         arguments = arguments[1:]
+    kept = []
+    while carry_on and arguments[:1] == ["--keep"] and len(arguments) >= 2:
+        kept.append(arguments[1])
+        arguments = arguments[2:]
     while arguments[:1] == ["--param"]:
         if len(arguments) < 2:
             break
         assignments.append(arguments[1])
         arguments = arguments[2:]
     if len(arguments) != 3:
-        sys.stderr.write("usage: seed_op.py [--continue] [--param NAME=VALUE ...] SNAPSHOT DECK OUT\n")
+        sys.stderr.write("usage: seed_op.py [--continue [--keep SOURCE ...]] [--param NAME=VALUE ...] "
+                         "SNAPSHOT DECK OUT\n")
         return 2
     snapshot, deck, out = arguments
     try:
@@ -129,7 +137,11 @@ def main(argv):
         for assignment in assignments:
             deck_text = set_param(deck_text, assignment)
         if carry_on:
-            deck_text = held_sources(deck_text)
+            missing = [name for name in kept
+                       if not re.search(rf"^{re.escape(name)}\s", deck_text, re.IGNORECASE | re.MULTILINE)]
+            if missing:
+                raise ValueError(f"--keep names no source of the deck: {', '.join(missing)}")
+            deck_text = held_sources(deck_text, kept)
         text = seeded_deck(deck_text, seeds)
     except (OSError, ValueError) as error:
         sys.stderr.write(f"seed_op: {error}\n")

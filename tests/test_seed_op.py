@@ -141,3 +141,20 @@ def test_continue_cli_writes_ic_lines(tmp_path):
 def test_continue_unbalanced_waveform_fails():
     with pytest.raises(ValueError):
         seed_op.held_sources("* t\nvbad a 0 dc 1 pwl(0 0 1n {x*(2}\n.end\n")
+
+
+def test_continue_keeps_a_named_tone():
+    out = seed_op.held_sources(CONTINUED_DECK, keep=["vsrcp"]).splitlines()
+    assert out[4] == "vsrcp srcp 0 dc 0.9 ac 0.5 sin(0.9 0 1e6 0)"
+    assert out[1] == "vvdd vdd 0 dc {vdd}"
+
+
+def test_continue_keep_of_an_absent_source_fails(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(SNAPSHOT)
+    deck = tmp_path / "run.sp"
+    deck.write_text(CONTINUED_DECK)
+    result = subprocess.run([sys.executable, str(SCRIPT), "--continue", "--keep", "vnone", str(snap), str(deck),
+                             str(tmp_path / "o.sp")], capture_output=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "o.sp").exists()
