@@ -570,15 +570,17 @@ named.
    stage settled within 11.8 mV (ss_cold) and 22.4 mV (ff_hot) of its final level
    2 us after enable, both end codes, against 50 mV.
 
-``make code-step`` (commit ea17c10, core extracted)
+``make code-step`` (circuit of commit ea17c10, core extracted, block_bench.py of 21b848d)
    Power-up at one end code, then a step to the other at 4 us. ready fell 0.8 to
-   1.2 ns after the step, the sequencer re-ran its releases, and ready rose again
-   0.31 us (tt) and 0.42 us (ss_cold) after it. From 2 us after the step every stage
+   1.3 ns after the step, the sequencer re-ran its releases, and ready rose again
+   0.31 us (tt) and 0.43 us (ss_cold) after it. From 2 us after the step every stage
    output stayed within 3.6 mV of its level at the new code (the settling row's
    50 mV applied to a code step). When ready rose again the largest distance was
-   64.8 mV (tt, 0 to 15), 42.5 mV (tt, 15 to 0), 100.8 mV (ss_cold, 0 to 15) and
-   84.9 mV (ss_cold, 15 to 0), on BP2's A1 or A2 output, which then settles as after
-   enable.
+   64.8 mV (tt, 0 to 15), 46.3 mV (tt, 15 to 0), 98.8 mV (ss_cold, 0 to 15) and
+   42.6 mV (ss_cold, 15 to 0), on BP2's A1 or A2 output, which then settles as after
+   enable. An earlier run of the same target, before block_bench.py set the kit's
+   BSIM mode, read within 0.4 mV from 2 us on and within 0.01 us for ready, but up to
+   42 mV more when ready rose again (84.9 mV at ss_cold, 15 to 0).
 
 ``make cell-bench`` (commit 76263a7, A1's sizes with six tail units)
    f_L 0.24 to 0.38 MHz over the five corners, ff_hot at 1.62 V and the eight seeds.
