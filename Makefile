@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench noise-contrib noise-schematic ac-seeding core-extracted clean
+.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench powerdown noise-contrib noise-schematic ac-seeding core-extracted clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -77,6 +77,16 @@ bias-bench:
 	  echo "$$corner, code $$code"; \
 	  $(PYTHON) scripts/block_bench.py benches/blocks/bias_tb.sp --corner $$corner --param code=$$code \
 	    --out $(BLOCK_RUNS)/bias_$${corner}_code$$code || exit 1; \
+	done; done
+
+# the whole IP with en held low: supply current after the ramp, both end codes
+powerdown: sequencer core-extracted
+	@mkdir -p $(BLOCK_RUNS)/powerdown
+	@for corner in $(BLOCK_CORNERS); do for code in 0 15; do \
+	  out=$(BLOCK_RUNS)/powerdown/$${corner}_code$$code; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/powerdown_tb.sp --library signoff/lectune.toml --extracted \
+	    --corner $$corner --param code=$$code --out $$out > $$out.txt || exit 1; \
+	  echo "$$corner, code $$code: $$(tr '\n' ' ' < $$out.txt)"; \
 	done; done
 
 # the output buffer from power-up with the bias block, a 50 mV tone per side at its output

@@ -37,7 +37,10 @@ sequence.
      - The ac bench reads the centre as the peak of the whole chain's .ac
        response. A2 runs on the fixed lines. The DAC gives I_u (2 + code).
      - ``ac`` rows ``centre_reaches_50`` at ss_hot, code 15, and
-       ``centre_reaches_25`` at ff_cold, code 0, in every ``signoff run``.
+       ``centre_reaches_25`` at ff_cold, code 0, in every ``signoff run``;
+       ``model_agreement`` holds the model's peak within 5% of the
+       transistors' at codes 0, 8 and 15 at every corner, and ``make
+       model-records`` sweeps all 16 codes at the five corners.
    * - R3
      - With every cell tuned, code 0 cannot meet 60 nV/rtHz.
      - blocker
@@ -126,8 +129,9 @@ sequence.
        wideband lines at half their current. The ring starts on bias_ok.
      - ``make crossings`` (forced_wake): the counter held released while the
        supply ramps is cleared by the reset once the hold ends, and the chain
-       settles within 14.5 mV at ss_cold and ff_hot (design notes, runs
-       outside CI).
+       settles within 22.2 mV at ss_cold and ff_hot (design notes, runs
+       outside CI). ``logic_reset`` starts the sequencer from every state
+       of its eight flip-flops with every code.
    * - S2
      - The rows bound on extracted transistors are judged on the schematic,
        so layout capacitance could move the centre unseen.

@@ -1,0 +1,306 @@
+lectune datasheet
+=================
+
+lectune is a tunable IF bandpass filter for a low-IF receiver, on SKY130 at 1.8 V. A
+4-bit code moves its centre from below 25 MHz at code 0 to above 50 MHz at code 15 at
+every corner of process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C). It
+takes the mixer's differential output through 200 ohm and drives the next stage's
+300 fF with about 11 to 21 dB of gain at the centre. Every amplifying stage is a
+current-starved pseudo-floating-gate (CSPFG) inverter with capacitive feedback, so no
+resistor sets a DC level and every gain is a ratio of MIM capacitors. A small
+sequencer brings the stages out of reset in signal order after enable and after every
+code change, and reports ready.
+
+Block diagram
+-------------
+
+::
+
+   iref  code[3:0]  en
+     |       |       |
+     v       v       v
+   +--------------------+   bias_ok, clk   +---------------------+
+   | lectune_bias       |----------------->| lectune_sequencer   |--> ready
+   | reference mirror,  |<-----------------| (sky130 hd cells)   |
+   | DAC I_u (2 + code) |     clk_en       +--+-------+-------+--+
+   | bias lines, ring   |                     | rst1  | rst2  | rst3
+   +--+-----------------+                     v       v       v
+      | vt_n vw_n vf_n vf_p vb_n     +------+ +-----+ +-----+ +--------+
+      +----------------------------->| gain | | BP1 | | BP2 | | buffer |
+                              inp -->|      |>|     |>|     |>|        |--> outp
+                              inn -->|      | |     | |     | |        |--> outn
+                                     +------+ +-----+ +-----+ +--------+
+                                     '------ lectune_core ----'
+
+The gain stage (a capacitor gain of 8) sets the noise. Each bandpass stage is a biquad
+of three CSPFG cells: A1 and A3 low-pass on the tuned line vt_n, A2 sums the input with
+A1's output so that the low band cancels, and a capacitor from A3's output back to A1's
+input sets Q to 0.7 to 0.9. The buffer is a pair of low-threshold NMOS source
+followers.
+
+Pins
+----
+
+==========  =========  ==========================================================
+pin         direction  description
+==========  =========  ==========================================================
+inp, inn    input      differential IF input, 200 ohm per side, any common mode
+                       from 0.3 to 1.5 V (the input capacitors block it)
+outp, outn  output     differential output into 300 fF per side. The DC level
+                       follows the corner and code: 0.20 V (ss_cold, code 15) to
+                       1.22 V (ff_hot, code 0), 0.78 V at tt, code 0
+iref        input      reference current of 10 uA, sunk from the pin. The pin sits
+                       at 0.45 V (ss_cold) to 1.03 V (ff_hot)
+code[3:0]   input      tuning code, 1.8 V CMOS; may change at any time
+en          input      enable, 1.8 V CMOS; low powers the IP down
+ready       output     high once the last stage is released, 1.8 V CMOS
+vdd, vss    supply     1.62 to 1.98 V
+==========  =========  ==========================================================
+
+Operating conditions
+--------------------
+
+======================  ===============  ==========================================
+condition               range            note
+======================  ===============  ==========================================
+supply                  1.62 to 1.98 V
+temperature             -40 to 85 C
+reference current       10 uA            sunk from iref; the DAC step I_u is 0.5 uA
+source impedance        200 ohm          per side, edges of 1 ns or slower
+load                    300 fF           per side
+======================  ===============  ==========================================
+
+Characteristics
+---------------
+
+The table gives every row of the specification with its limit and the worst figure
+that sign-off found over the five corners (tt; ss at 1.62 V and -40 C or 85 C; ff at
+1.98 V and -40 C or 85 C) and, where the row asks for it, over the fixed-seed mismatch
+samples. "Extracted" means that the core (gain stage, BP1 and BP2) was simulated from
+its layout's extraction, with the bias block, buffer and sequencer as schematics with
+junction areas and estimated wire loads.
+
+All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
+``signoff run signoff/lectune.toml``), with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 27 12 14 18 17 12
+
+   * - row
+     - limit
+     - worst figure
+     - where
+     - range over the runs
+     - from
+   * - centre at code 0
+     - at most 25 MHz
+     - 21.6 MHz
+     - ff_cold
+     - 14.6 to 21.6 MHz
+     - extracted
+   * - centre at code 15
+     - at least 50 MHz
+     - 54.5 MHz
+     - ss_hot
+     - 54.5 to 78.4 MHz
+     - extracted
+   * - peak gain, codes 0 and 15
+     - at least 10 dB
+     - 11.0 dB
+     - ff_hot, code 15
+     - 11.0 to 21.3 dB
+     - extracted
+   * - rejection at 4 times the centre
+     - at least 12 dB
+     - 19.2 dB
+     - ff_hot, code 0
+     - 19.2 to 34.0 dB
+     - extracted
+   * - rejection at a quarter of the centre
+     - at least 12 dB
+     - 16.6 dB
+     - ff_hot, code 0
+     - 16.6 to 19.8 dB
+     - extracted
+   * - the same over 6 mismatch samples
+     - at least 12 dB
+     - 18.5 dB
+     - tt, code 0, sample 5
+     - 18.5 to 19.5 dB
+     - extracted
+   * - THD at 200 mVpp differential output
+     - at most 1%
+     - 0.43%
+     - ss_cold, code 0
+     - 0.09 to 0.43% (tt and ss_cold)
+     - extracted
+   * - input-referred noise at the centre
+     - at most 60 nV/rtHz
+     - 32.9 nV/rtHz
+     - ff_hot, code 0
+     - 14.2 to 32.9 nV/rtHz
+     - extracted
+   * - noise, stretch goal
+     - at most 30 nV/rtHz
+     - 32.9 nV/rtHz, missed
+     - ff_hot, codes 0 and 15
+     - 2 of 10 runs over; 28.8 nV/rtHz on the schematic
+     - extracted
+   * - settling 2 us after enable
+     - at most 50 mV
+     - 18.5 mV
+     - ff_hot
+     - 1.5 to 18.5 mV
+     - extracted
+   * - the same over 8 mismatch samples
+     - at most 50 mV
+     - 20.1 mV
+     - tt, sample 6
+     - 4.4 to 20.1 mV
+     - extracted
+   * - supply power, code 15
+     - at most 1.0 mW
+     - 0.924 mW
+     - tt
+     -
+     - extracted
+   * - whole circuit from power-up, gain of a centre tone
+     - at least 10 dB
+     - 10.9 dB
+     - ff_hot, code 15
+     - 10.9 to 20.1 dB (15.6 dB or more at tt)
+     - extracted
+   * - phase margin of every feedback loop
+     - at least 45 deg
+     - 89.0 deg
+     - ss_cold, code 15 (the Q loop)
+     - 89.0 to 119.9 deg
+     - extracted
+   * - model against transistors, centre at codes 0, 8, 15
+     - at most 5%
+     - 1.90%
+     - ff_cold
+     - 0.95 to 1.90%
+     - model and extracted
+
+The noise row is asked for on the schematic and on the extraction. The schematic
+reads 12.9 to 28.8 nV/rtHz (``make noise-schematic`` on commit 76263a7, the same core
+circuit), so the stretch goal is met on the schematic and missed on the extraction.
+Power-down current, ready timing and the code-change figures are in the application
+notes below.
+
+The sequencer, synthesised from its RTL, passes its self-checking bench and its reset
+test in Icarus, and the stock OpenROAD flow routes it with no violation and positive
+slack at its slow and fast Liberty corners with a 5% derate:
+
+============================================  =========  =================
+figure (same run)                             limit      result
+============================================  =========  =================
+failed checks of the self-checking bench      0          0
+outputs unknown after reset, from any state   0          0
+violations after detailed routing             0          0
+setup slack, slow Liberty, 5% derate          0 ns       2.05 ns
+hold slack, slow Liberty, 5% derate           0 ns       0.26 ns
+setup slack, fast Liberty, 5% derate          0 ns       4.15 ns
+hold slack, fast Liberty, 5% derate           0 ns       0.14 ns
+============================================  =========  =================
+
+The slow Liberty is ss at 1.60 V and -40 C and the fast one ff at 1.95 V and -40 C
+(flow/config.mk gives the reason), and the clock is timed at 15 ns against the ring's
+fastest period of about 20 ns.
+
+Typical curves
+--------------
+
+.. figure:: response_codes.png
+
+   Differential response at codes 0, 8 and 15, tt, transistors with the core
+   extracted (``make curve-response``, circuit of commit ea17c10).
+
+.. figure:: model_centre_vs_code.png
+
+   Centre against code at the five corners. The lines are the behavioural model
+   (``make model-records``, circuit of commit ea17c10), the circles the transistors'
+   centres at codes 0, 8 and 15 from the same run. The model stays within 2% of the
+   transistors.
+
+.. figure:: model_noise.png
+
+   Input-referred noise against frequency at tt, codes 0 and 15, from the model's
+   thermal noise (same run), with the transistors' .noise at the centre marked. Below a
+   few MHz the
+   notch of the low band makes an input-referred figure meaningless.
+
+.. figure:: thd_level.png
+
+   THD of a tone at the centre against the differential output level, tt, code 8,
+   transistors with the core extracted (``make curve-thd``, circuit of commit
+   ea17c10). THD grows about fourfold
+   for each doubling of the level, which is third-order distortion.
+
+.. figure:: model_im3.png
+
+   Two-tone third-order intermodulation at the centre, tt, tones 1% of the centre
+   apart, from each stage's HD3 in the model (same run as the centre sweep). The input
+   IP3 per tone is 109, 190 and
+   252 mV differential peak at codes 0, 8 and 15, and at 100 mVpp per tone at the
+   output the products lie 50, 57 and 59 dB below each tone.
+
+.. figure:: startup.png
+
+   Start-up at tt, code 8, transistors with the core extracted (``make
+   curve-startup``, circuit of commit ea17c10): every stage output and ready from
+   power-up, and each stage's
+   distance from its final level. The largest distance from 2 us after enable on is
+   5.3 mV.
+
+.. figure:: lectune_core_layout.png
+
+   lectune_core as drawn (54,272 um2), with common-centroid MIM arrays.
+
+.. figure:: lectune_sequencer_layout.png
+
+   lectune_sequencer through the stock OpenROAD flow on sky130hd (50 by 50 um die).
+
+Application notes
+-----------------
+
+Reference and bias
+   Sink 10 uA from iref with a current sink that works down to 0.4 V, since the pin
+   sits at 0.45 V (ss_cold) to 1.03 V (ff_hot). The reference mirror inside makes
+   every bias line from it, and the tuning DAC gives the tuned cells I_u (2 + code)
+   with I_u = 0.5 uA, so the centre scales with the reference current. With en low the
+   pin is parked to vss and takes no current from the IP's supply.
+
+Enable and power-down
+   en high starts the bias block. The sequencer is held in reset until the bias block
+   reports current (bias_ok), then it counts the start-up ring's clock and releases the
+   gain stage, BP1 and BP2 after 4, 6 and 8 edges (one edge more at a nonzero code,
+   which the sequencer first loads into its copy), and stops the ring. ready rises
+   0.41 to 0.68 us after en over the corners and up to 0.75 us over the mismatch
+   samples (start-up bench, same run). With en low every bias line sits at its off rail
+   and the whole IP draws 11 to 25 nA from vdd, 528 nA at ff_hot (``make powerdown`` on
+   commit 2c30736, five corners, codes 0 and 15).
+
+Code
+   The code may change at any time. A code that differs from the sequencer's copy
+   asserts every stage reset and drops ready within about 1.3 ns, the releases then run
+   again, and ready rises 0.31 us (tt) to 0.43 us (ss_cold) after the change. Each
+   stage restarts at its own balance point for the new code, so every output is within
+   3.6 mV of its new level 2 us after the change (``make code-step``, tt and ss_cold,
+   codes 0 to 15 and back).
+
+What ready means
+   ready high means that every stage has been released from reset at the present code.
+   It does not mean that the outputs have settled: after enable each stage output is
+   within 50 mV of its final level 2 us after en, and after a code change 2 us after
+   the change. A receiver that needs the filter's full accuracy waits 2 us after ready
+   rises.
+
+Figures from the model
+   The behavioural model (model/lectune_model.py) takes its parameters from the cells'
+   operating points and small-signal figures in the same run as the transistors'
+   reference, at the same corner. Its centre is within 1.9% of the transistors at
+   codes 0, 8 and 15 at every corner (``model`` bench), so the code sweeps, noise
+   against frequency and two-tone records above come from it and say so.

@@ -7,13 +7,16 @@ code 0 and 50 MHz at code 15. It is built from current-starved pseudo-floating-g
 starved, level-shifted PMOS follower, so no stage needs a common-mode loop and every
 stage's gain is a ratio of MIM capacitors.
 
-This is the second transistor cut: every analog block is hand-written SPICE on the
-kit's devices, the start-up sequencer is synthesised SystemVerilog acting as the kit's
-standard cells, and the whole circuit runs from power-up in ngspice. Every binding row
-of the specification is met at every corner and over the mismatch samples with the
-core (gain stage, BP1 and BP2) as drawn by a gdstk script and extracted; the bias
-block, the buffer and the sequencer are simulated from their schematics. The behavioural model, the logic bench and the OpenROAD flow are not built
-yet. signoff/pending lists each open item with its reason.
+Every analog block is hand-written SPICE on the kit's devices, the start-up sequencer is
+synthesised SystemVerilog acting as the kit's standard cells, and the whole circuit runs
+from power-up in ngspice. Every binding row of the specification is met at every corner
+and over the mismatch samples with the core (gain stage, BP1 and BP2) as drawn by a gdstk
+script and extracted; the bias block, the buffer and the sequencer are simulated from
+their schematics. A Python behavioural model follows the transistors' centre within 2%,
+the sequencer passes its Icarus bench and reset test and goes through the stock OpenROAD
+flow, and both configurations close with SIGNOFF PASS. signoff/pending lists three
+targets of the plan that are missed while every row is met, each with its reason. The
+[datasheet](doc/datasheet.rst) gives the figures, the curves and the application notes.
 
 ## Block diagram
 
@@ -48,15 +51,12 @@ line vt_n; A2, the gain stage and the buffer run on fixed lines.
 
 ## Results
 
-Figures from the whole `signoff run signoff/lectune.toml` on commit 76263a7
-(2026-12-25), from power-up at every corner. The core is its layout's extraction by
-signoff (Magic, with parallel units merged by `make core-extracted`); the bias block,
-buffer and sequencer are schematics with junction areas and estimated wire loads, which
-is why signoff labels each figure "schematic". "Worst" is signoff's judged figure. The
-stability figures come from `signoff sim signoff/lectune.toml stability` on commit
-b79d8ff, whose bench also counts the Q loop's phase margin where that loop crosses 0 dB;
-its fixtures are single cells and stages taken from the schematic, with the extracted
-wire loads.
+Figures from `.ci/run` on a clean clone of commit 2c30736 (2026-12-25), whose whole
+`signoff run signoff/lectune.toml` runs every bench from power-up at every corner. The
+core is its layout's extraction by signoff (Magic, with parallel units merged by `make
+core-extracted`); the bias block, buffer and sequencer are schematics with junction areas
+and estimated wire loads, which is why signoff labels each figure "schematic". "Worst" is
+signoff's judged figure.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
@@ -65,23 +65,32 @@ wire loads.
 | peak_gain | at least 10 dB | 11.0 (ff_hot, code 15) | 11.0 to 21.3 | met |
 | rejection_4x | at least 12 dB | 19.2 (ff_hot, code 0) | 19.2 to 34.0 | met |
 | rejection_quarter | at least 12 dB | 16.6 (ff_hot, code 0) | 16.6 to 19.8 | met |
-| rejection_quarter_mismatch | at least 12 dB | 18.5 (tt, code 0, sample 4) | 18.5 to 19.5 | met |
+| rejection_quarter_mismatch | at least 12 dB | 18.5 (tt, code 0, sample 5) | 18.5 to 19.5 | met |
 | thd | at most 1 % | 0.43 (ss_cold, code 0) | 0.09 to 0.43 | met |
 | noise | at most 60 nV/rtHz | 32.9 (ff_hot, code 0) | 14.2 to 32.9 | met |
 | noise_stretch (gates nothing) | at most 30 nV/rtHz | 32.9 (ff_hot, code 0) | 2 of 10 runs over | missed |
-| settling | at most 50 mV | 17.6 (ff_hot) | 1.7 to 17.6 | met |
-| settling_mismatch | at most 50 mV | 24.2 (tt, sample 6) | 3.7 to 24.2 | met |
+| settling | at most 50 mV | 18.5 (ff_hot) | 1.5 to 18.5 | met |
+| settling_mismatch | at most 50 mV | 20.1 (tt, sample 6) | 4.4 to 20.1 | met |
 | power | at most 1.0 mW | 0.924 (tt, code 15) | | met |
 | function_typical | at least 10 dB | 15.6 (tt, code 15) | 15.6 to 18.3 | met |
-| function | at least 10 dB | 11.0 (ff_hot, code 15) | 11.0 to 20.1 | met |
-| stability: phase margin | at least 45 deg | 89.0 (ss_cold, code 15) | 89.0 to 119.8 | met |
-| model_agreement, logic_*, flow_* | | no bench yet | | pending |
+| function | at least 10 dB | 10.9 (ff_hot, code 15) | 10.9 to 20.1 | met |
+| stability: phase margin | at least 45 deg | 89.0 (ss_cold, code 15) | 89.0 to 119.9 | met |
+| model_agreement: model against transistors | at most 5 % | 1.90 (ff_cold) | 0.95 to 1.90 | met |
+| logic_bench: failed checks | 0 | 0 | | met |
+| logic_reset: unknown outputs | 0 | 0 | | met |
+| flow_routing: route violations | 0 | 0 | | met |
+| flow_setup_slow / flow_hold_slow | at least 0 ns | 2.05 / 0.26 | | met |
+| flow_setup_fast / flow_hold_fast | at least 0 ns | 4.15 / 0.14 | | met |
 
-Both planted circuit faults are counted by signoff's faults check in the same run: the
-feedback current cut tenfold fails `settling` (the rail), and the ring held off fails
-`function_typical`. `signoff run signoff/lectune_core.toml` gives SIGNOFF PASS for the
-drawn core: Magic and KLayout DRC clean, netgen LVS match, 54,272 um2, and the planted
-layout fault (a C1 unit moved onto the dummy's plate) caught by LVS.
+Every planted fault is counted by signoff's faults check in the same run: the feedback
+current cut tenfold fails `settling` (the rail), the ring held off fails
+`function_typical`, bit 3 of the DAC drawn with four units instead of eight fails
+`centre_reaches_50` (48.1 MHz at ss_hot) while the model's fitted gm and centre at code 15
+fall with it, and the sequencer's code compare without its least significant bit fails
+`logic_bench` (5,414 failed checks). `signoff run signoff/lectune_core.toml` gives
+SIGNOFF PASS for the drawn core: Magic and KLayout DRC clean, netgen LVS match,
+54,272 um2, and the planted layout fault (a C1 unit moved onto the dummy's plate) caught
+by LVS.
 
 Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz):
 
@@ -89,7 +98,7 @@ Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz)
 |---|---|---|---|
 | tt | 17.5 / 64.4 | 18.6 / 15.6 | 20.9 / 20.5 |
 | ss_cold | 18.5 / 67.1 | 21.3 / 18.1 | 14.2 / 14.2 |
-| ss_hot | 14.6 / 54.5 | 20.6 / 17.4 | 21.9 / 21.9 |
+| ss_hot | 14.6 / 54.5 | 20.6 / 17.3 | 21.9 / 21.9 |
 | ff_cold | 21.6 / 78.4 | 16.3 / 13.5 | 18.9 / 18.2 |
 | ff_hot | 16.8 / 61.8 | 13.3 / 11.0 | 32.9 / 30.8 |
 
@@ -97,12 +106,13 @@ The noise on the schematic, which the specification also asks for, is 12.9 to
 28.8 nV/rtHz, worst at ff_hot, code 0 (`make noise-schematic` on commit 76263a7), so the
 stretch goal is met there and missed on the extraction.
 
-![Response at code 8](doc/response_code8.png)
+![Response at codes 0, 8 and 15](doc/response_codes.png)
 
-Whole circuit at tt, code 8 (`make response CODE=8` on commit 76263a7): centre
-49.9 MHz, peak 17.1 dB, 19.3 dB down at a quarter of the centre. The bump near
-0.9 MHz, 24 dB under the peak, is the band between A1's lower corner and A2's that A2
-and A3 cut (design notes, "Second passband below the band").
+Whole circuit at tt (`make curve-response`, the circuit of commit ea17c10): centres
+17.5, 49.9 and 64.4 MHz with peaks of 18.6, 17.1 and 15.6 dB at codes 0, 8 and 15. The
+dip near 1.5 MHz at code 0 is the low band that A2 cancels, and the rise below it the
+band between A1's lower corner and A2's that A2 and A3 cut (design notes, "Second
+passband below the band").
 
 ![Layout of lectune_core](doc/lectune_core_layout.png)
 
@@ -120,9 +130,11 @@ sequencer netlist, the core's layout and its merged extraction, runs `make test`
 runs the whole `signoff run` on signoff/lectune_core.toml (the drawn core) and on
 signoff/lectune.toml (every row of the specification).
 
-Required tools: ngspice, Yosys (with read_slang), Magic, netgen and KLayout, Python 3
-with the packages in requirements.txt (the make targets install them; gdstk draws the
-core), the sky130A kit under `$PDK_ROOT` (default /opt/pdk), and **signoff**, the
+Required tools: ngspice, Yosys (with read_slang), Magic, netgen, KLayout, Icarus Verilog
+(iverilog and vvp), OpenROAD (openroad and sta) with OpenROAD-flow-scripts under
+`$FLOW_HOME` (default /opt/orfs/flow), Python 3 with the packages in requirements.txt
+(the make targets install them; gdstk draws the core), the sky130A kit under `$PDK_ROOT`
+(default /opt/pdk), and **signoff**, the
 project's sign-off command. signoff's last line is its verdict; **only SIGNOFF PASS is
 signed off**. SIGNOFF OPEN means that all that failed is on the pending list; SIGNOFF
 FAIL means something failed that is not.
@@ -142,28 +154,36 @@ Other targets:
 | `make noise-schematic` | the noise row on the schematic at every corner |
 | `make crossings` | the whole chain, core extracted, at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
 | `make ac-seeding`, `make sequencer-tb`, `make gmid` | the .op with and without seeding, the sequencer alone, gm/ID tables |
+| `make logic` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and the synthesised netlist |
+| `make flow`, `make sequencer-layout` | the sequencer through OpenROAD-flow-scripts with its slack at the slow and fast corners; the routed layout's picture |
+| `make code-step` | the whole chain through a code step each way at tt and ss_cold, ready and every stage output |
+| `make powerdown` | the whole IP with en low: supply current at the five corners, both end codes |
+| `make model-records` | the behavioural model's records: centre against code at the five corners, response, two-tone IM3, noise against frequency |
+| `make curves` | the datasheet's transistor curves: response at three codes, THD against level, start-up |
 
 ## Layout of the repository
 
 - `spice/`: one block a file (cell, bandpass stage, gain stage, core, bias, buffer, top).
 - `layout/`: the gdstk script that draws lectune_core.
-- `rtl/`: the sequencer and its Yosys script; `mk/` its build and the gm/ID tables.
+- `rtl/`: the sequencer and its Yosys script; `flow/` its OpenROAD-flow-scripts run;
+  `mk/` the make targets of each part.
+- `model/`: the behavioural model, its bench against the transistors and its records.
 - `benches/`: the signoff benches (ac, noise, thd, function, startup, power, stability,
-  and the core's power-down bench), their harness, and block benches under
-  `benches/blocks/`.
+  and the core's power-down bench), their harness, block benches under
+  `benches/blocks/` and the sequencer's Icarus benches under `benches/logic/`.
 - `scripts/`: gm/ID tables, netlist writer, corner runner for block benches, seeding and
   stage-node naming, passband, Fourier and settling measurements, the noise listing,
   crossings and the response plot; `tests/` tests them, and `tests/faults/` holds the
   planted faults.
 - `signoff/`: the two configurations, the locked limits and the pending list.
-- `doc/`: design notes (each failure met, with symptom, cause and fix), the design
-  review table and the plots.
+- `doc/`: the datasheet, design notes (each failure met, with symptom, cause and fix),
+  the design review table and the plots.
 
 ## Budgets measured
 
 Each figure names the run that made it; the plan's budget follows in brackets.
 
-- Range (whole signoff run on 76263a7, extracted core): code 0 at most 21.6 MHz
+- Range (whole signoff run in CI on 2c30736, extracted core): code 0 at most 21.6 MHz
   (ff_cold) [23.75], code 15 at least 54.5 MHz (ss_hot) [52.5].
 - Peak gain (same run): 11.0 dB at ff_hot, code 15 [14 dB]. The drawn core's wiring
   takes about 4 dB from the schematic's figure at every corner; the gain stage's 8:1 and
@@ -181,12 +201,14 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   14.5 to 15.5 dB against the drawn 18 dB, upper corner 63 to 100 MHz [three times the
   top centre, missed; signoff/pending], lower corner 0.21 to
   0.31 MHz, 9.8 nV/rtHz at tt, 89 to 103 uA.
-- THD (same whole run): 0.43% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 152 mV
+- THD (same run): 0.43% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 153 mV
   at the trough at ss_cold, code 15 [150 mV].
 - Supply power at code 15, tt (same run): 0.924 mW [0.85 mW]; the six-unit tuned tails
   and the gain stage's 100 uA took it over the plan's budget, within the 1.0 mW limit.
-- Start-up (same run): 17.6 mV worst over the corners and 24.2 mV over the mismatch
-  samples [25 mV]; ready rises 0.35 to 0.64 us after en [0.8 us].
+- Start-up (same run): 18.5 mV worst over the corners and 20.1 mV over the mismatch
+  samples [25 mV]; ready rises 0.41 to 0.68 us after en over the corners and up to
+  0.75 us over the samples [0.8 us]. The sequencer loads the code into its copy first,
+  so a nonzero code takes one edge more than code 0.
 - Stability (stability bench on b79d8ff): phase margin 89.0 deg or more [45 deg]; the Q
   loop peaks at -1.4 to +2.5 dB, so it crosses 0 dB at tt and the ss corners, with a
   gain margin of 14.6 dB or more.
@@ -196,20 +218,16 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   units, and 169 mV at ss_hot; open-loop gain 33.4 to 35.9 dB at code 0 [36 dB], worst
   at ff_hot, and 35.6 to 37.5 dB at code 15; V_FG - V_out -47 to +15 mV over the
   runs. These misses stand in signoff/pending as cell_margins.
-- CPU time of the whole signoff run (`make signoff` on 76263a7, both configurations,
-  8 cores, nothing else running): 3,391 s of user time in 8 min 57 s of wall time,
-  faults included; the run times summed from its logs (each run.log against its run.sp)
-  come to 3,430 s [5,000 s]. The ac bench takes the largest share (22 runs, 884 s), then
-  start-up (13 runs, 861 s), function (10 runs, 597 s) and the two faults (525 s).
-  Simulating Magic's extraction as written, with every unit a device of its own, took
-  2.6 times as long per run (design notes).
-
-- Whole CI: `.ci/run` on a clean clone of 739c73d with an empty HOME took 12 min 9 s of
-  wall time and 4,703 s of user time on an otherwise idle 8-core machine; both
-  configurations closed as above (SIGNOFF PASS for the core, SIGNOFF OPEN for lectune,
-  with the figures in the tables above) and 203 tests passed. Its signoff runs summed
-  to 4,740 s from their logs. The same simulations summed to 4,044 s in CI on be6f969
-  and 3,430 s in the `make signoff` run above; the cause of that spread, seen in earlier
-  cuts too, was not looked into, and it leaves the 5,000 s budget about 5% of margin in
-  the slowest of the three. Spread over two cores 4,703 s comes to about 40 minutes, an
-  estimate that was not run [120 minutes].
+- CPU time: `.ci/run` on a clean clone of 2c30736 with an empty HOME took 11 min 48 s of
+  wall time and 4,206 s of CPU time (4,032 s user, 174 s system) on an otherwise idle
+  8-core machine, with both configurations at SIGNOFF PASS and 373 tests passed. The
+  run times summed from signoff's logs (each run.log against its command line) come to
+  4,414 s, faults included [5,000 s]: start-up 946 s (13 runs), ac 874 s (22), function
+  446 s (10), noise 379 s (10), thd 274 s (4), the model bench 449 s (5 corners), the
+  flow 50 s, the logic bench 2 s, power and stability 111 s, and the four faults 876 s.
+  The sequencer's code copy nearly doubled the cost of each whole-chain step, and the
+  benches now run only the first 1.2 us, where the sequencer counts, with the 1 ns step cap
+  (design notes, "Whole-chain runs twice as slow with the code register"). Earlier CI
+  runs of the same work spread by up to 38% on this machine, so the margin is thin.
+  Spread over two cores 4,206 s comes to about 35 minutes, an estimate that was not run
+  [120 minutes].
