@@ -36,8 +36,8 @@ else
       alterparam code = $start_code
       reset
       * Power-up and release in 1 ns steps, which the flip-flops need (design
-      * notes). The sequence ends by 0.9 us at every corner, so the transient
-      * goes on from 1.2 us with free steps.
+      * notes). ready rose by 0.96 us in every corner and mismatch run, so the
+      * transient goes on from 1.2 us with free steps.
       save ready $stagenodes
       tran 1n 1.2u
       wrdata settle_code{$start_code}.dat ready $stagenodes

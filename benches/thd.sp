@@ -94,14 +94,19 @@ else
     remcirc
 
     * Power-up and release in 1 ns steps, which the flip-flops need (design
-    * notes). The sequence ends by 0.9 us at every corner, so the transient
-    * goes on from 1.2 us with free steps.
+    * notes). ready rose by 0.96 us in every corner and mismatch run, so the
+    * transient goes on from 1.2 us with free steps.
     save ready xtop.rst1 xtop.rst2 xtop.rst3 $stagenodes
     tran 1n 1.2u
-    wrnodev early.ic
-    shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp
-    set continued
-    source continued.sp
+    let ready_end = v(ready)[length(time)-1]
+    if ready_end < 0.8
+      echo "note: ready is low at 1.2 us, where the 1 ns steps stop, so the sequence has not ended; no figure"
+    else
+      wrnodev early.ic
+      shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp
+      set continued
+      source continued.sp
+    end
   end
 end
 .endc

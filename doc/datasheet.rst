@@ -57,6 +57,9 @@ ready       output     high once the last stage is released, 1.8 V CMOS
 vdd, vss    supply     1.62 to 1.98 V
 ==========  =========  ==========================================================
 
+The DC levels of the outputs and of iref are the ac bench's settled transients at the
+five corners and both end codes, in CI on commit 364a90d.
+
 Operating conditions
 --------------------
 
@@ -279,7 +282,7 @@ Enable and power-down
    gain stage, BP1 and BP2 after 4, 6 and 8 edges (one edge more at a nonzero code,
    which the sequencer first loads into its copy), and stops the ring. ready rises
    0.41 to 0.68 us after en over the corners and up to 0.75 us over the mismatch
-   samples (start-up bench, same run). With en low every bias line sits at its off rail
+   samples (start-up bench in CI on commit 2c30736). With en low every bias line sits at its off rail
    and the whole IP draws 11 to 25 nA from vdd, 528 nA at ff_hot (``make powerdown`` on
    commit 2c30736, five corners, codes 0 and 15).
 
@@ -288,8 +291,8 @@ Code
    asserts every stage reset and drops ready within about 1.3 ns, the releases then run
    again, and ready rises 0.31 us (tt) to 0.43 us (ss_cold) after the change. Each
    stage restarts at its own balance point for the new code, so every output is within
-   3.6 mV of its new level 2 us after the change (``make code-step``, tt and ss_cold,
-   codes 0 to 15 and back).
+   3.6 mV of its new level 2 us after the change (``make code-step`` on the circuit of
+   commit ea17c10, tt and ss_cold, codes 0 to 15 and back).
 
 What ready means
    ready high means that every stage has been released from reset at the present code.
@@ -302,5 +305,6 @@ Figures from the model
    The behavioural model (model/lectune_model.py) takes its parameters from the cells'
    operating points and small-signal figures in the same run as the transistors'
    reference, at the same corner. Its centre is within 1.9% of the transistors at
-   codes 0, 8 and 15 at every corner (``model`` bench), so the code sweeps, noise
+   codes 0, 8 and 15 at every corner (``model`` bench in CI on commit 2c30736), so the
+   code sweeps, noise
    against frequency and two-tone records above come from it and say so.

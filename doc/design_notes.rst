@@ -616,11 +616,12 @@ The ac bench on the extracted core (commit b3ffe1b, before the rows moved to it)
    27% and the gain stage 19%; the largest devices are BP1's A1 forward NMOS at
    8.9 nV/rtHz each, referred to the input, with under 1% of flicker.
 
-``make bias-bench`` and ``make buffer-bench`` (commit 0473340)
+``make bias-bench`` (commit 0473340) and ``make buffer-bench`` (commit 364a90d, with the kit's BSIM mode)
    bias_ok rises 137 to 204 ns after en over the five corners and both end codes, and
-   the block draws under 1 nA with en low at tt. The buffer loses 1.17 to 1.37 dB, its
-   pole lies at 317 MHz or above, and its sink keeps 196 mV at the trough of a 50 mV
-   tone at ss_cold (456 to 1,071 mV elsewhere).
+   the block draws under 1 nA with en low at tt. The buffer loses 1.18 to 1.38 dB, its
+   pole lies at 310 MHz or above, and its sink keeps 201 mV at the trough of a 50 mV
+   tone at ss_cold (458 to 1,071 mV elsewhere). The run on commit 0473340, without the
+   mode, read 1.17 to 1.37 dB, 317 MHz and 196 mV.
 
 Wiring capacitance of the drawn core
 ------------------------------------
@@ -755,7 +756,10 @@ Fix
    of the single 5 us run at every sequencer node and within 0.01 mV at every core
    node, and the ac bench at tt, code 0 gave the same figures (17.507 MHz,
    18.627 dB) in 31 s. The stage-node list now comes from a control-only file
-   (``source`` and ``remcirc``), which saves one parse of the deck, about 4 s.
+   (``source`` and ``remcirc``), which saves one parse of the deck, about 4 s. A run
+   whose ready is still low at 1.2 us gives no figure, since its sequence would go on
+   at steps the flip-flops cannot take; in CI on commit 2c30736 ready rose by 0.96 us
+   in every start-up run (mismatch sample 6 at tt, 0.75 us after en).
    Tried and dropped: a 50 ns cap over the whole run (2 ns already released rst2
    and rst3 one edge early at tt), a grid of 1 ns breakpoints over the first 1.2 us
    (right sequence, but as many steps as the cap), a 10 to 40 MHz sine on a
@@ -817,3 +821,22 @@ DRC of the first drawing
    the compact drawing, too-small single-track spines, 0.78 um tied wells and a
    short met1 end at the taps were fixed the same way (met4 area, nwell.1,
    met1.4).
+
+Seeded .op check lost its transient
+   Symptom: once the power-up ran in two parts, every whole-chain bench stopped with
+   'RHS "abs(v(xtop.xcore.xgain_fgp) - tran1.tranend[k])" invalid' (ac at tt, code 0).
+   Cause: the check named the first transient's plot, and the end point now lies in
+   the second. Fix: the check reads tran2.
+
+Block benches without the harness's sources or the kit's BSIM mode
+   Symptom: the start-up bench run through scripts/block_bench.py read 47 and 58 mV
+   where signoff sim read 5.0 and 5.3 mV at tt, and ready came 0.08 us late. Cause:
+   block_bench.py left the deck's includes as includes, so the continued transient
+   (seed_op.py --continue holds only the sources in the deck's own text) ramped the
+   supply again at 1.2 us, and its run folders lacked the .spiceinit with
+   ``ngbehavior=hsa`` that signoff writes, which sets how multi-finger devices such as
+   the buffer's nf=4 followers are modelled. Fix: block_bench.py writes the deck's includes in and
+   sets the mode; ``make code-step`` and ``make crossings`` ran again (see "Runs outside
+   CI"). The cell, gain, bandpass and bias benches hold no multi-finger device, and a
+   cell-bench run at tt, code 0 gave the same figures with the mode set. The buffer
+   bench ran again (see "Runs outside CI").

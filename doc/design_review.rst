@@ -209,9 +209,9 @@ further cases held. The second cut answers them.
      - A PMOS buffer cannot follow the raised output level.
      - blocker
      - lvt NMOS followers with a sink of 13 vbn units, body effect counted.
-     - ``thd`` prints sink_vds_trough_mv, 152 mV or more at ss_cold in the
-       whole signoff run on commit 76263a7; ``make buffer-bench`` read a
-       pole of 317 MHz or more.
+     - ``thd`` prints sink_vds_trough_mv, 153 mV or more at ss_cold in CI on
+       commit 2c30736; ``make buffer-bench`` on commit 364a90d read a pole
+       of 310 MHz or more.
    * - R17
      - The Q loop never crosses 0 dB, so it has no phase margin.
      - major

@@ -18,7 +18,6 @@ import passband  # noqa: E402
 import settle  # noqa: E402
 
 LIMITS = REPO / "signoff" / "lectune.limits.toml"
-HARNESS = REPO / "benches" / "harness.inc"
 RESPONSE_BAND_HZ = (1e6, 300e6)
 THD_SPEC_LEVEL_MVPP = 200
 THD_PERIODS = 20
@@ -31,7 +30,6 @@ THD_TITLE = re.compile(r"\A\* lectune thd:[^\n]*")
 THD_AMPLITUDE = re.compile(r"^(\s*let amplitude = )0\.1(/gain_at_centre\s*)$", re.MULTILINE)
 STARTUP_TITLE = re.compile(r"\A\* lectune startup:[^\n]*")
 STARTUP_CODES = re.compile(r"^(\s*foreach start_code) 0 15\s*$", re.MULTILINE)
-HARNESS_INCLUDE = re.compile(r"^\.include \$ROOT/benches/harness\.inc[ \t]*$", re.MULTILINE)
 
 # stage nodes by cell, as named in the schematic (xbp1.a1p) and the extraction (xbp1_a1p)
 CELLS = [
@@ -193,23 +191,10 @@ def response_main(arguments):
 
 # deck copies
 
-def inline_harness(text, harness):
-    """The deck with the bench harness written in place of its include.
-
-    seed_op.py --continue holds only the sources that it finds in the deck itself, so a
-    copy that still includes the harness would ramp the supply again at the
-    continuation and run the start-up sequence twice.
-    """
-    text, count = HARNESS_INCLUDE.subn(lambda _: harness.rstrip("\n"), text)
-    if count != 1:
-        raise CurveError(f"expected one include of the bench harness, found {count}")
-    return text
-
-
 # THD against output level
 
-def level_deck(text, harness, level_mvpp):
-    """The thd bench, harness inlined, with its input sized for another differential output level."""
+def level_deck(text, level_mvpp):
+    """The thd bench with its input sized for another differential output level."""
     if not 0 < level_mvpp < 1800:
         raise CurveError(f"output level {level_mvpp} mVpp is out of range")
     text, titles = THD_TITLE.subn(f"* lectune thd at {level_mvpp:g} mVpp differential output, "
@@ -217,7 +202,7 @@ def level_deck(text, harness, level_mvpp):
     text, amplitudes = THD_AMPLITUDE.subn(rf"\g<1>{level_mvpp / 2000:.6g}\g<2>", text)
     if titles != 1 or amplitudes != 1:
         raise CurveError("the thd bench no longer has the title and amplitude lines that the copy changes")
-    return inline_harness(text, harness)
+    return text
 
 
 def thd_point(run):
@@ -279,15 +264,15 @@ def thd_main(arguments):
 
 # start-up
 
-def startup_deck(text, harness, code):
-    """The start-up bench, harness inlined, run at one code in place of both end codes."""
+def startup_deck(text, code):
+    """The start-up bench run at one code in place of both end codes."""
     if not 0 <= code <= 15:
         raise CurveError(f"code {code} is outside 0 to 15")
     text, titles = STARTUP_TITLE.subn(f"* lectune startup at code {code}, a copy of benches/startup.sp", text)
     text, loops = STARTUP_CODES.subn(rf"\g<1> {code}", text)
     if titles != 1 or loops != 1:
         raise CurveError("the start-up bench no longer has the title and code loop that the copy changes")
-    return inline_harness(text, harness)
+    return text
 
 
 def read_startup(run, code):
@@ -414,11 +399,11 @@ def save(figure, path):
 # command line
 
 def write_deck(arguments):
-    text, harness = Path(arguments.deck).read_text(), HARNESS.read_text()
+    text = Path(arguments.deck).read_text()
     if arguments.command == "thd-deck":
-        text = level_deck(text, harness, arguments.level)
+        text = level_deck(text, arguments.level)
     else:
-        text = startup_deck(text, harness, arguments.code)
+        text = startup_deck(text, arguments.code)
     Path(arguments.out).write_text(text)
 
 

@@ -170,48 +170,38 @@ def test_band_holds_the_sweep_limits():
 # deck copies
 
 def test_level_deck_scales_the_input():
-    text, harness = (REPO / "benches" / "thd.sp").read_text(), curves.HARNESS.read_text()
-    deck = curves.level_deck(text, harness, 400)
+    text = (REPO / "benches" / "thd.sp").read_text()
+    deck = curves.level_deck(text, 400)
     assert "let amplitude = 0.2/gain_at_centre" in deck
-    assert "let amplitude = 0.025/gain_at_centre" in curves.level_deck(text, harness, 50)
+    assert "let amplitude = 0.025/gain_at_centre" in curves.level_deck(text, 50)
     assert deck.splitlines()[0].startswith("* lectune thd at 400 mVpp")
-    assert "harness.inc" not in deck
-    assert curves.HARNESS.read_text().strip() in deck
-    assert curves.level_deck(text, harness, 200).count("let amplitude = 0.1/gain_at_centre") == 1
+    assert curves.level_deck(text, 200).count("let amplitude = 0.1/gain_at_centre") == 1
 
 
 @pytest.mark.parametrize("level", [0, -50, 2000])
 def test_level_out_of_range_fails(level):
     with pytest.raises(curves.CurveError):
-        curves.level_deck((REPO / "benches" / "thd.sp").read_text(), curves.HARNESS.read_text(), level)
+        curves.level_deck((REPO / "benches" / "thd.sp").read_text(), level)
 
 
 def test_level_deck_without_its_amplitude_line_fails():
     text = (REPO / "benches" / "thd.sp").read_text().replace("let amplitude = 0.1/", "let amplitude = 0.2/")
     with pytest.raises(curves.CurveError):
-        curves.level_deck(text, curves.HARNESS.read_text(), 100)
+        curves.level_deck(text, 100)
 
 
 def test_startup_deck_runs_one_code():
-    deck = curves.startup_deck((REPO / "benches" / "startup.sp").read_text(), curves.HARNESS.read_text(), 8)
+    deck = curves.startup_deck((REPO / "benches" / "startup.sp").read_text(), 8)
     assert "    foreach start_code 8\n" in deck
     assert "foreach start_code 0 15" not in deck
-    assert "harness.inc" not in deck
 
 
 def test_startup_deck_refuses_a_bad_code_or_deck():
-    text, harness = (REPO / "benches" / "startup.sp").read_text(), curves.HARNESS.read_text()
+    text = (REPO / "benches" / "startup.sp").read_text()
     with pytest.raises(curves.CurveError):
-        curves.startup_deck(text, harness, 16)
+        curves.startup_deck(text, 16)
     with pytest.raises(curves.CurveError):
-        curves.startup_deck(text.replace("foreach start_code 0 15", "foreach start_code 0"), harness, 8)
-
-
-@pytest.mark.parametrize("includes", [0, 2])
-def test_harness_included_other_than_once_fails(includes):
-    text = "* deck\n" + ".include $ROOT/benches/harness.inc\n" * includes + ".end\n"
-    with pytest.raises(curves.CurveError):
-        curves.inline_harness(text, "vvdd vdd 0 dc 1.8\n")
+        curves.startup_deck(text.replace("foreach start_code 0 15", "foreach start_code 0"), 8)
 
 
 # THD
