@@ -91,7 +91,20 @@ else
       tran 1n 1.2u
       let ready_end = v(ready)[length(time)-1]
       if ready_end < 0.8
-        echo "note: ready is low at 1.2 us, where the 1 ns steps stop, so the sequence has not ended; no figure"
+        * A sequence still counting cannot go on at free steps, so the whole 5 us
+        * runs again in 1 ns steps. A ring that never runs gets its figure this way too.
+        echo "note: ready is low at 1.2 us, so the power-up runs again to 5 us in 1 ns steps"
+        tran 1n 5u
+        let tranend = vector($stagecount)
+        let k = 0
+        foreach node $stagenodes
+          let tranend[k] = v($node)[length(time)-1]
+          let k = k + 1
+        end
+        wrnodev snap.ic
+        shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
+        set seeded
+        source seeded.sp
       else
         wrnodev early.ic
         shell python3 $ROOT/scripts/seed_op.py --continue early.ic run.sp continued.sp

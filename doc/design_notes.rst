@@ -757,9 +757,12 @@ Fix
    node, and the ac bench at tt, code 0 gave the same figures (17.507 MHz,
    18.627 dB) in 31 s. The stage-node list now comes from a control-only file
    (``source`` and ``remcirc``), which saves one parse of the deck, about 4 s. A run
-   whose ready is still low at 1.2 us gives no figure, since its sequence would go on
-   at steps the flip-flops cannot take; in CI on commit 2c30736 ready rose by 0.96 us
-   in every start-up run (mismatch sample 6 at tt, 0.75 us after en).
+   whose ready is still low at 1.2 us runs its power-up again to 5 us in 1 ns steps,
+   since its sequence cannot go on at free steps; in CI on commit 2c30736 ready rose by
+   0.96 us in every start-up run (mismatch sample 6 at tt, 0.75 us after en). A first
+   version gave no figure there instead, and the planted ring fault, whose ready never
+   rises, then gave no value for function_typical and was not counted (CI on commit
+   df7fecb); with the run in 1 ns steps it reads -30.0 dB at tt, code 0 again.
    Tried and dropped: a 50 ns cap over the whole run (2 ns already released rst2
    and rst3 one edge early at tt), a grid of 1 ns breakpoints over the first 1.2 us
    (right sequence, but as many steps as the cap), a 10 to 40 MHz sine on a
