@@ -762,7 +762,12 @@ Fix
    0.96 us in every start-up run (mismatch sample 6 at tt, 0.75 us after en). A first
    version gave no figure there instead, and the planted ring fault, whose ready never
    rises, then gave no value for function_typical and was not counted (CI on commit
-   df7fecb); with the run in 1 ns steps it reads -30.0 dB at tt, code 0 again.
+   df7fecb); with the run in 1 ns steps it reads -30.0 dB at tt, code 0 again. In the
+   ac, noise and function benches the continued copy also carries the snapshot as
+   .nodeset lines, and its .op (a DC analysis, which the .ic lines do not hold) is
+   checked within 5 mV against the end of the continued transient, which saves the
+   third parse of the deck. CI on commit 1375384 had summed 4,954 s, too close to the
+   5,000 s budget.
    Tried and dropped: a 50 ns cap over the whole run (2 ns already released rst2
    and rst3 one edge early at tt), a grid of 1 ns breakpoints over the first 1.2 us
    (right sequence, but as many steps as the cap), a 10 to 40 MHz sine on a
@@ -843,3 +848,11 @@ Block benches without the harness's sources or the kit's BSIM mode
    CI"). The cell, gain, bandpass and bias benches hold no multi-finger device, and a
    cell-bench run at tt, code 0 gave the same figures with the mode set. The buffer
    bench ran again (see "Runs outside CI").
+
+Start-up's second code began at the settled state
+   Symptom: with the start-up bench's final .op moved into the continued copy of the
+   deck, code 15's run began with ready at 1.62 V and every stage at its settled level
+   (ss_cold, start-up bench). Cause: ngspice's ``reset`` reloads the deck that was read
+   last, here the continued copy with its sources held and its .ic lines, not the
+   circuit that is current. Fix: the start-up bench keeps the seeded copy made from
+   run.sp as the last deck read, so that ``reset`` reloads the power-up circuit.

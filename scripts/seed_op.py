@@ -8,7 +8,8 @@ its circuit again at another parameter value.
 waveform out, so that each holds its DC value (the settled one, in the bench harness).
 A transient of that copy with uic goes on from the snapshot, and can take long steps
 once the sequencer's flip-flops no longer switch. --keep NAME leaves one source's
-waveform in, for a tone that the bench sets with alter.
+waveform in, for a tone that the bench sets with alter, and --nodesets adds the
+.nodeset lines too, so that an .op after that transient starts from the snapshot.
 """
 import re
 import sys
@@ -115,16 +116,23 @@ def main(argv):
     if carry_on:
         arguments = arguments[1:]
     kept = []
-    while carry_on and arguments[:1] == ["--keep"] and len(arguments) >= 2:
-        kept.append(arguments[1])
-        arguments = arguments[2:]
+    with_nodesets = False
+    while carry_on and arguments[:1] in (["--keep"], ["--nodesets"]):
+        if arguments[0] == "--nodesets":
+            with_nodesets = True
+            arguments = arguments[1:]
+        elif len(arguments) >= 2:
+            kept.append(arguments[1])
+            arguments = arguments[2:]
+        else:
+            break
     while arguments[:1] == ["--param"]:
         if len(arguments) < 2:
             break
         assignments.append(arguments[1])
         arguments = arguments[2:]
     if len(arguments) != 3:
-        sys.stderr.write("usage: seed_op.py [--continue [--keep SOURCE ...]] [--param NAME=VALUE ...] "
+        sys.stderr.write("usage: seed_op.py [--continue [--keep SOURCE ...] [--nodesets]] [--param NAME=VALUE ...] "
                          "SNAPSHOT DECK OUT\n")
         return 2
     snapshot, deck, out = arguments
@@ -132,6 +140,8 @@ def main(argv):
         with open(snapshot) as handle:
             snapshot_text = handle.read()
         seeds = initial_conditions(snapshot_text) if carry_on else nodesets(snapshot_text)
+        if with_nodesets:
+            seeds += nodesets(snapshot_text)
         with open(deck) as handle:
             deck_text = handle.read()
         for assignment in assignments:

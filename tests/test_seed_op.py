@@ -158,3 +158,18 @@ def test_continue_keep_of_an_absent_source_fails(tmp_path):
                              str(tmp_path / "o.sp")], capture_output=True)
     assert result.returncode != 0
     assert not (tmp_path / "o.sp").exists()
+
+
+def test_continue_with_nodesets_writes_both(tmp_path):
+    snap = tmp_path / "snap.ic"
+    snap.write_text(SNAPSHOT)
+    deck = tmp_path / "run.sp"
+    deck.write_text(CONTINUED_DECK)
+    out = tmp_path / "continued.sp"
+    result = subprocess.run([sys.executable, str(SCRIPT), "--continue", "--nodesets", str(snap), str(deck), str(out)])
+    assert result.returncode == 0
+    lines = out.read_text().splitlines()
+    assert lines[1:4] == [".ic v(xtop.xcore.a1p)=0.71", ".ic v(ready)=1.8", ".ic v(xtop.xseq.a_27_47_h)=-1.2e-05"]
+    assert lines[4:7] == [".nodeset v(xtop.xcore.a1p)=0.71", ".nodeset v(ready)=1.8",
+                          ".nodeset v(xtop.xseq.a_27_47_h)=-1.2e-05"]
+    assert "vvdd vdd 0 dc {vdd}" in lines
