@@ -48,13 +48,16 @@ if $?continued
     meas ac centre_hz max_at gain
     let centre_mhz = centre_hz/1e6
     echo "centre_mhz = $&centre_mhz"
+    echo "centre_hz $&centre_hz" > noise_point.txt
+    echo "peak_db $&peak_db" >> noise_point.txt
     * the noise of both 200 ohm sources is in; vsrcp alone sees the differential gain
     * the closing 1 (points per summary) and save all keep every device's part of the noise
     save all
     noise v(outp,outn) vsrcp lin 1 $&centre_hz $&centre_hz 1
-    * one frequency point, so the spectrum is a scalar; the noise plot is the current one
-    let input_nv_rthz = inoise_spectrum*1e9
-    echo "input_nv_rthz = $&input_nv_rthz"
+    * .noise solves its own operating point, so scripts/noise_point.py prints the
+    * figure only where its gain at the centre equals the checked .ac peak
+    echo "onoise $&onoise_spectrum" >> noise_point.txt
+    echo "inoise $&inoise_spectrum" >> noise_point.txt
     * every device's output noise at the centre, for scripts/noise_contrib.py
     set filetype=ascii
     write noise_contrib.raw

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -13,6 +14,43 @@ import passband  # noqa: E402
 
 
 read_response = passband.read_response
+
+LIMITS = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "signoff",
+                      "lectune.limits.toml")
+ROW_LINE = re.compile(r"^row (\w+), ")
+
+
+def limit_codes(path):
+    """The codes at which each row of the limits file is judged; None for every code."""
+    with open(path, "rb") as handle:
+        limits = tomllib.load(handle)
+    codes = {}
+    for row in limits.get("spec", []):
+        code = row.get("at", {}).get("code")
+        codes[row["name"]] = None if code is None else set(code if isinstance(code, list) else [code])
+    return codes
+
+
+def rows_for_code(text, code, codes):
+    """signoff's lines with the verdicts of rows judged at other codes left out.
+
+    The figures line stays whole. A row line of a row that the limits file does not
+    name is an error, so no verdict is dropped unread.
+    """
+    kept, left_out = [], []
+    for line in text.splitlines(keepends=True):
+        match = ROW_LINE.match(line)
+        if match:
+            name = match.group(1)
+            if name not in codes:
+                raise ValueError(f"row {name} is not in the limits file")
+            if codes[name] is not None and code not in codes[name]:
+                left_out.append(name)
+                continue
+        kept.append(line)
+    if left_out:
+        kept.append(f"note: {', '.join(left_out)} judged at other codes, figures above\n")
+    return "".join(kept)
 
 
 def main(argv=None):
@@ -27,7 +65,7 @@ def main(argv=None):
     command = ["signoff", "sim", "signoff/lectune.toml", "ac", "--corner", "tt", "--at", f"code={args.code}",
                "--samples", "0"]
     result = subprocess.run(command, capture_output=True, text=True)
-    sys.stdout.write(result.stdout)
+    sys.stdout.write(rows_for_code(result.stdout, args.code, limit_codes(LIMITS)))
     # signoff sim exits 1 when a row misses at this code (code 8 is no end code); the run
     # itself is judged below by its own figures and response file, which must be there
     if result.returncode not in (0, 1):
