@@ -187,6 +187,15 @@ All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
      - 0.95 to 1.90%
      - model and extracted
 
+The mismatch rows read pessimistic figures. ngspice draws one mismatch value for a
+device with m, sized for one unit, so each bank that the schematic writes with m (the
+tails and the follower units) or that the merged extraction joins into one device moves
+as a single unit would, with the square root of m times the spread of m independent
+units. That factor is 2.4 for the tuned tails (six units), 2 to 2.8 for the forward
+devices' fingers (four and eight), 3.5 for A3's twelve follower units, 4.9 for A2's
+tail (24 units) and 6.3 for the gain stage's tail (40 units). The mismatch rows are met
+with these draws; the figures for independent units were not simulated.
+
 The noise row is asked for on the schematic and on the extraction. The schematic
 reads 12.9 to 28.8 nV/rtHz (``make noise-schematic`` on commit 76263a7, the same core
 circuit), so the stretch goal is met on the schematic and missed on the extraction.
