@@ -21,64 +21,12 @@ xenp en_n en vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.
 vrst rst 0 dc 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vrstb rstb 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd})
 
-* input side of every fixture is the source's AC ground
+* input side of every fixture, and the far side of its loads, is the source's AC ground
 vin in 0 dc 1.2
 
-* Each fixture is one cell of the chain with the devices and capacitors of its netlist,
-* its input capacitors and loads drawn as single MIMs of the same area. The feedback
-* capacitor is driven through the probe.
-
-* A1: C1 two units, Cq half a unit, load of C2 and the dummy
-xa fgap fgan oap oan vtn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=1
-xcinap in fgap sky130_fd_pr__cap_mim_m3_1 w=4 l=10
-xcinan in fgan sky130_fd_pr__cap_mim_m3_1 w=4 l=10
-vprobeap yap oap dc 0 ac 1
-vprobean yan oan dc 0 ac 1 180
-iprobeap 0 oap dc 0 ac 0
-iprobean 0 oan dc 0 ac 0 180
-xcfap yap fgap sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcfan yan fgan sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xclap oap 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=17.2
-xclan oan 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=17.2
-
-* A2: C3 and C2 in, load of A3's C4
-xw fgwp fgwn owp own vwn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=24 wn=8 wp=16 linv=0.5 lp=0.5 nf=3
-xcinwp in fgwp sky130_fd_pr__cap_mim_m3_1 w=4 l=16.2
-xcinwn in fgwn sky130_fd_pr__cap_mim_m3_1 w=4 l=16.2
-vprobewp ywp owp dc 0 ac 1
-vprobewn ywn own dc 0 ac 1 180
-iprobewp 0 owp dc 0 ac 0
-iprobewn 0 own dc 0 ac 0 180
-xcfwp ywp fgwp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcfwn ywn fgwn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xclwp owp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=12
-xclwn own 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=12
-
-* A3: C4 in, load of the next stage's input and Cq
-xt fgtp fgtn otp otn vtn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=4 wn=16 wp=32 linv=0.5 lp=1 nf=12
-xcintp in fgtp sky130_fd_pr__cap_mim_m3_1 w=4 l=12
-xcintn in fgtn sky130_fd_pr__cap_mim_m3_1 w=4 l=12
-vprobetp ytp otp dc 0 ac 1
-vprobetn ytn otn dc 0 ac 1 180
-iprobetp 0 otp dc 0 ac 0
-iprobetn 0 otn dc 0 ac 0 180
-xcftp ytp fgtp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcftn ytn fgtn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcltp otp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=20
-xcltn otn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=20
-
-* gain stage: four units in, load of BP1's input
-xg fggp fggn ogp ogn vwn en_n vfn vfp rst rstb vdd 0 lectune_cspfg ntail=32 wn=20 wp=24 linv=0.5 lp=0.5 nf=1 wsw=32
-xcingp in fggp sky130_fd_pr__cap_mim_m3_1 w=4 l=16
-xcingn in fggn sky130_fd_pr__cap_mim_m3_1 w=4 l=16
-vprobegp ygp ogp dc 0 ac 1
-vprobegn ygn ogn dc 0 ac 1 180
-iprobegp 0 ogp dc 0 ac 0
-iprobegn 0 ogn dc 0 ac 0 180
-xcfgp ygp fggp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xcfgn ygn fggn sky130_fd_pr__cap_mim_m3_1 w=4 l=4
-xclgp ogp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=18
-xclgn ogn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=18
+* A1, A2, A3 and the gain stage, and the next stage's input on the Q loop's
+* output, are written in before the transient by scripts/loop_fixtures.py from
+* the stage netlists (nodes a1_fgp, a1_outp and so on).
 
 * Q loop: a whole bandpass stage, broken between A3's output and Cq
 xq in in oqp oqn qp qn vtn vwn en_n vfn vfp rst rstb vdd 0 lectune_bandpass
@@ -86,12 +34,10 @@ vprobeqp qp oqp dc 0 ac 1
 vprobeqn qn oqn dc 0 ac 1 180
 iprobeqp 0 oqp dc 0 ac 0
 iprobeqn 0 oqn dc 0 ac 0 180
-xclqp oqp 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=18
-xclqn oqn 0 sky130_fd_pr__cap_mim_m3_1 w=4 l=18
 
 .control
 set num_threads=1
-set fixturenodes = ( fgap fgan oap oan fgwp fgwn owp own fgtp fgtn otp otn fggp fggn ogp ogn oqp oqn qp qn )
+set fixturenodes = ( a1_fgp a1_fgn a1_outp a1_outn a2_fgp a2_fgn a2_outp a2_outn a3_fgp a3_fgn a3_outp a3_outn gain_fgp gain_fgn gain_outp gain_outn oqp oqn qp qn )
 
 if $?seeded
   * seeded .op, checked against the transient's last point
@@ -109,27 +55,28 @@ if $?seeded
   let op_check_mv = worst*1000
   echo "op_check_mv = $&op_check_mv"
   echo "note: the .op lies farthest from the transient at $worst_node"
+  echo "note: loops judged on the schematic: the local loops of A1, A2 and A3 of a bandpass stage and of the gain stage, each cell with the capacitors of its netlist, and the Q loop of a whole bandpass stage"
   if worst > 0.005
     echo "note: seeded .op is more than 5 mV from the transient, no loop figure"
   else
     * voltage injection, then current injection
     ac dec 100 1e4 2e9
-    let tva = -v(oap)/v(yap)
-    let tvw = -v(owp)/v(ywp)
-    let tvt = -v(otp)/v(ytp)
-    let tvg = -v(ogp)/v(ygp)
+    let tva = -v(a1_outp)/v(a1_yp)
+    let tvw = -v(a2_outp)/v(a2_yp)
+    let tvt = -v(a3_outp)/v(a3_yp)
+    let tvg = -v(gain_outp)/v(gain_yp)
     let tvq = -v(oqp)/v(qp)
-    foreach probe vprobeap vprobean vprobewp vprobewn vprobetp vprobetn vprobegp vprobegn vprobeqp vprobeqn
+    foreach probe vprobe_a1_p vprobe_a1_n vprobe_a2_p vprobe_a2_n vprobe_a3_p vprobe_a3_n vprobe_gain_p vprobe_gain_n vprobeqp vprobeqn
       alter @$probe[acmag] = 0
     end
-    foreach probe iprobeap iprobean iprobewp iprobewn iprobetp iprobetn iprobegp iprobegn iprobeqp iprobeqn
+    foreach probe iprobe_a1_p iprobe_a1_n iprobe_a2_p iprobe_a2_n iprobe_a3_p iprobe_a3_n iprobe_gain_p iprobe_gain_n iprobeqp iprobeqn
       alter @$probe[acmag] = 1
     end
     ac dec 100 1e4 2e9
-    let tia = (1+i(vprobeap))/i(vprobeap)
-    let tiw = (1+i(vprobewp))/i(vprobewp)
-    let tit = (1+i(vprobetp))/i(vprobetp)
-    let tig = (1+i(vprobegp))/i(vprobegp)
+    let tia = (1+i(vprobe_a1_p))/i(vprobe_a1_p)
+    let tiw = (1+i(vprobe_a2_p))/i(vprobe_a2_p)
+    let tit = (1+i(vprobe_a3_p))/i(vprobe_a3_p)
+    let tig = (1+i(vprobe_gain_p))/i(vprobe_gain_p)
     let tiq = (1+i(vprobeqp))/i(vprobeqp)
     * lt, le and the like are operators in ngspice, so the loops take whole words
     let lowpassone = (ac1.tva*tia - 1)/(ac1.tva + tia + 2)
@@ -144,13 +91,20 @@ if $?seeded
       let mag_db = db($loop)
       let phase_deg = 180*cph($loop)/pi
       meas ac mid_db max mag_db
-      meas ac unity_hz when mag_db=0 fall=last
-      meas ac phase_at find phase_deg at=$&unity_hz
-      let pm = 180 + phase_at
       echo "loop_gain_{$loop}_db = $&mid_db"
-      echo "phase_margin_{$loop}_deg = $&pm"
-      if pm < worst_pm
-        let worst_pm = pm
+      * a failed meas keeps the value of the loop before, so the crossing starts at zero
+      let unity_hz = 0
+      meas ac unity_hz when mag_db=0 fall=last
+      if unity_hz > 0
+        meas ac phase_at find phase_deg at=$&unity_hz
+        let pm = 180 + phase_at
+        echo "crossover_{$loop}_hz = $&unity_hz"
+        echo "phase_margin_{$loop}_deg = $&pm"
+        if pm < worst_pm
+          let worst_pm = pm
+        end
+      else
+        echo "note: the $loop loop does not fall through 0 dB in the sweep, no phase margin"
       end
     end
 
@@ -214,19 +168,26 @@ if $?seeded
     echo "phase_margin_deg = $&worst_pm"
   end
 else
-  * transient from power-up
-  save $fixturenodes
-  tran 2n 3u 0 50n
-  let tranend = vector(20)
-  let k = 0
-  foreach node $fixturenodes
-    let tranend[k] = v($node)[length(time)-1]
-    let k = k + 1
+  if $?fixtured
+    * transient from power-up
+    save $fixturenodes
+    tran 2n 3u 0 50n
+    let tranend = vector($#fixturenodes)
+    let k = 0
+    foreach node $fixturenodes
+      let tranend[k] = v($node)[length(time)-1]
+      let k = k + 1
+    end
+    wrnodev snap.ic
+    shell python3 $ROOT/scripts/seed_op.py snap.ic fixtured.sp seeded.sp
+    set seeded
+    source seeded.sp
+  else
+    * the fixtures go into a copy of this deck, which runs from the start
+    shell python3 $ROOT/scripts/loop_fixtures.py $ROOT/spice/lectune_bandpass.spice $ROOT/spice/lectune_gain.spice run.sp fixtured.sp
+    set fixtured
+    source fixtured.sp
   end
-  wrnodev snap.ic
-  shell python3 $ROOT/scripts/seed_op.py snap.ic run.sp seeded.sp
-  set seeded
-  source seeded.sp
 end
 .endc
 .end
