@@ -60,6 +60,8 @@ if $?seeded
     echo "note: seeded .op is more than 5 mV from the transient, no loop figure"
   else
     * voltage injection, then current injection
+    * The probes are altered by name and parameter, because @$probe[acmag] reads as an
+    * index into the variable and sets the source's dc value instead.
     ac dec 100 1e4 2e9
     let tva = -v(a1_outp)/v(a1_yp)
     let tvw = -v(a2_outp)/v(a2_yp)
@@ -67,10 +69,10 @@ if $?seeded
     let tvg = -v(gain_outp)/v(gain_yp)
     let tvq = -v(oqp)/v(qp)
     foreach probe vprobe_a1_p vprobe_a1_n vprobe_a2_p vprobe_a2_n vprobe_a3_p vprobe_a3_n vprobe_gain_p vprobe_gain_n vprobeqp vprobeqn
-      alter @$probe[acmag] = 0
+      alter $probe acmag = 0
     end
     foreach probe iprobe_a1_p iprobe_a1_n iprobe_a2_p iprobe_a2_n iprobe_a3_p iprobe_a3_n iprobe_gain_p iprobe_gain_n iprobeqp iprobeqn
-      alter @$probe[acmag] = 1
+      alter $probe acmag = 1
     end
     ac dec 100 1e4 2e9
     let tia = (1+i(vprobe_a1_p))/i(vprobe_a1_p)
