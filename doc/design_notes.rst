@@ -856,3 +856,24 @@ Start-up's second code began at the settled state
    last, here the continued copy with its sources held and its .ic lines, not the
    circuit that is current. Fix: the start-up bench keeps the seeded copy made from
    run.sp as the last deck read, so that ``reset`` reloads the power-up circuit.
+
+Stability fixtures behind the netlists
+   Symptom: the stability bench's fixtures gave A1 and A3 four tail units and the gain
+   stage 32 tail units and four input units, where the netlists have six, 40 and eight, so
+   the stability row judged earlier cells. Cause: the fixtures were typed into the bench
+   and not changed with the netlists. Fix: scripts/loop_fixtures.py writes every cell's
+   fixture into a copy of the deck from lectune_bandpass.spice and lectune_gain.spice
+   before the transient (tests in tests/test_loop_fixtures.py), and the bench prints each
+   loop's crossover.
+
+Current injection that set 1 A of dc
+   Symptom: with the fixtures from the netlists, the stability bench at ss_cold lost its
+   second .ac (gmin and source stepping failed) and printed no phase margin. Cause: the
+   bench switched from voltage to current injection with ``alter @$probe[acmag] = 1``,
+   and ngspice reads ``$probe[acmag]`` as an index into the variable, so each alter set
+   the probe sources' dc value. Every current-injection sweep since the bench was written
+   ran with 1 A of dc into each output and with the voltage probes still driving, and
+   the phase margins printed were close to those of the voltage injection alone. Fix:
+   the bench alters each probe by name and parameter (``alter $probe acmag = 1``); a
+   print of the probes' dc and acmag after the alter shows 0 and 1. The margins that
+   changed are in the design review (R31).

@@ -25,7 +25,7 @@ xcf1n a1n fg1n sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * qp and qn are A3's outputs, tied to outp and outn by the level above. They are ports
 * so that the stability bench can break the loop there.
 * Its loop gain peaks between -1.4 and +2.5 dB over the corners, so it crosses
-* 0 dB at tt and the ss corners with a phase margin of 89 deg or more and a gain
+* 0 dB at tt and the ss corners with a phase margin of 88.9 deg or more and a gain
 * margin of 14.6 dB or more (stability bench).
 xcqp qp fg1p sky130_fd_pr__cap_mim_m3_1 w=4 l=2
 xcqn qn fg1n sky130_fd_pr__cap_mim_m3_1 w=4 l=2
