@@ -72,12 +72,23 @@ bandpass-bench:
 	done
 
 # the bias block's line currents, bias_ok and power-down current, both end codes
+# the bias block at the five corners and both end codes, then eight mismatch seeds at tt,
+# code 15, and the trim DAC's table from all of them
+BIAS_SEEDS := 1 2 3 4 5 6 7 8
 bias-bench:
-	for corner in $(BLOCK_CORNERS); do for code in 0 15; do \
-	  echo "$$corner, code $$code"; \
+	@mkdir -p $(BLOCK_RUNS)/bias
+	@for corner in $(BLOCK_CORNERS); do for code in 0 15; do \
+	  out=$(BLOCK_RUNS)/bias/$${corner}_code$$code; echo "$$corner, code $$code"; \
 	  $(PYTHON) scripts/block_bench.py benches/blocks/bias_tb.sp --corner $$corner --param code=$$code \
-	    --out $(BLOCK_RUNS)/bias_$${corner}_code$$code || exit 1; \
+	    --out $$out > $$out.txt || exit 1; cat $$out.txt; \
 	done; done
+	@for seed in $(BIAS_SEEDS); do \
+	  out=$(BLOCK_RUNS)/bias/tt_code15_seed$$seed; \
+	  $(PYTHON) scripts/block_bench.py benches/blocks/bias_tb.sp --corner tt --param code=15 --seed $$seed \
+	    --out $$out > $$out.txt || exit 1; \
+	done
+	$(PYTHON) scripts/trim_table.py $(foreach corner,$(BLOCK_CORNERS),$(foreach code,0 15,$(BLOCK_RUNS)/bias/$(corner)_code$(code).txt)) \
+	  --nominal $(BLOCK_RUNS)/bias/tt_code15.txt --samples $(foreach seed,$(BIAS_SEEDS),$(BLOCK_RUNS)/bias/tt_code15_seed$(seed).txt)
 
 # the whole IP with en held low: supply current after the ramp, both end codes
 powerdown: sequencer core-extracted

@@ -856,3 +856,77 @@ Start-up's second code began at the settled state
    last, here the continued copy with its sources held and its .ic lines, not the
    circuit that is current. Fix: the start-up bench keeps the seeded copy made from
    run.sp as the last deck read, so that ``reset`` reloads the power-up circuit.
+
+Trim DAC
+--------
+
+The trim DAC scales the tuning DAC's unit current by a 5-bit trim. Two mirror units copy
+1 uA from the reference into six NMOS sink units (vtrn). Sink units of the same geometry
+feed the tuning DAC's own PMOS diode (vptd), and the DAC's units mirror vptd in place of
+vpref. The ratio is the number of sinks over the number of diode units, and at the
+default trim (16) it is 30 sinks of a sixth of a microampere into 10 diode units, so
+vptd carries 0.5 uA a unit as vpref does and the DAC works exactly as before.
+
+Default 5% low to 10% high over the corners
+   Symptom: the first cut's default trim gave I_u 4.8% under today's at ss_cold and
+   10.3% over at ff_hot (.op of the bias block with both cuts in one deck, code 8).
+   Cause: the six sink units were a plain diode. The mirror units into them then saw
+   vdd - vtrn where the reference diode sees its own Vsg, and the sinks saw vptd where
+   their diode sees vtrn, from 0.19 V less at ss_cold to 0.55 V more at ff_hot each.
+   Fix: the sink units' drain (vtx) is no longer their gate. A low-threshold PMOS pair
+   holds vtx at vpref by driving vtrn, so the mirror units sit at the reference diode's
+   drain voltage and the sinks at vptd, which equals vpref at the default. The
+   default now lies within 0.2% of today's unit current at every corner (``make
+   bias-bench``). With the trim at its default, ``signoff sim signoff/lectune.toml ac
+   power --corner tt --at code=8,15 --samples 0`` gives centres of 49.873 and
+   64.403 MHz against 49.859 and 64.387 MHz on a1df43d, peak gains within 0.002 dB
+   (17.075 and 15.606 dB), and 0.790 and 0.939 mW against 0.774 and 0.924 mW, the
+   branch's 8.4 uA.
+
+Trim levels read before they settled
+   Symptom: in the bias bench's trim sweep the steps at codes 8, 16 and 24 read 3.7 to
+   4.0% and the codes before them 1.7 to 1.9%, where the ratio of units gives 3.1 to
+   3.3% and 2.1 to 2.7%. Cause: a sink group switched off at its drain fell into triode,
+   and the change of its gate charge kicked vtrn by tens of millivolts, which the loop
+   took longer than the sweep's 200 ns to recover. Fix: every switched sink group is
+   steered to vptd or dumped to vdd and never cut off. All 41 sinks now draw the same
+   current at every trim, and a full-range trim step settles to 0.5% in 106 to 132 ns
+   at tt.
+
+Tuned line slow to start
+   Symptom: vtn settled 327 ns after bias_en with the amplifier, 251 ns with the
+   first cut, against 157 ns before the trim (bias bench, tt, code 8). Cause: vtrn
+   carries the gates of 47 units and the amplifier's tail slewed it in about 170 ns,
+   after vtx had first charged from 0 V on 1 uA. A larger Miller capacitor slowed it
+   further, and a smaller one with a doubled tail rang. Fix: vtx is parked at vdd in
+   power-down, and a follower from a 6 uA source lifts vtrn while vtx is high and is off
+   once the loop settles. vtn now settles 208 to 315 ns after bias_en over the corners
+   (``make bias-bench``), before the first release, which comes four ring edges after
+   bias_ok (141 to 200 ns).
+
+Bias bench stopped at code 8
+   Symptom: the bias bench at code 8 ended with "measure crossb: out of interval", also
+   on the circuit before the trim. Cause: the code step back from 7 to 8 never leaves
+   the 1% band, so the settling measurement found no crossing. Fix: a step that stays
+   in the band reads 0 ns.
+
+Steps of the trim
+   With the trim's upper bit alone choosing the diode (14 or 10 units) the steps ran
+   from 2.2 to 3.85%, since 16 linear levels over a 1.6:1 span cannot do better at
+   their low end. Trim bits 3 and 4 together now choose 16, 13, 10 or 9 diode units
+   through NMOS switches (not trim3, not trim4, and both low), and the numerator is
+   30 + trim[2:0] + trim3 + 3 (trim3 and trim4) sinks. Four segments of eight levels
+   give 2.1 to 3.3% over 0.63 to 1.51 of today's I_u, against 3.0% for an ideal
+   geometric 5-bit DAC over the same span.
+
+Trim steps reversed by mismatch (open)
+   Symptom: over eight mismatch seeds at tt, code 15 (``make bias-bench``) the smallest
+   step fell to -1.2% (seed 4), and to -0.2 and -0.04% in two more, so the trim is not
+   monotonic there. The largest step reached 5.0%, the range stayed within 0.625 to
+   0.642 and 1.48 to 1.58, and the branch drew 7.7 to 9.6 uA. Cause: the diode and sink
+   units are single W=1 L=1 devices in weak inversion, and at the junctions of the four
+   segments (codes 8, 16 and 24) several groups change at once, so their mismatch lands
+   on one step of 2.1 to 3.3%. Fix: none yet. Larger units, or a search that tolerates a
+   reversed step (the control block's redundant step), are needed before the trim is
+   closed in a loop. The bench's default error under mismatch (-10.5 to +17.6%) is
+   mostly the two single-unit probes' own mismatch, so it is read only without seeds.

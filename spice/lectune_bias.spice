@@ -1,6 +1,6 @@
 * lectune bias block: reference mirror, tuning DAC, bias lines, start-up clock
 
-.subckt lectune_bias iref code0 code1 code2 code3 bias_en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd vss
+.subckt lectune_bias iref code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 bias_en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd vss
 
 * enable
 Xenb_p enb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
@@ -67,24 +67,160 @@ Xgb3_pb gb3 y gb3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 Xgb3_na gb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 Xgb3_nb gb3 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 
+* trim reference: two mirror units (1 uA) into six sink units
+* The sink units' drain vtx is held at vpref by the amplifier below rather than at their
+* gate, so the mirror units and the sinks into vptd see the drain voltages of the diodes
+* they copy. As plain diodes they put the default 4.8% low to 10.3% high over the corners.
+Xtr1 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xtr2 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xtrd1 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd2 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd3 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd4 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd5 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd6 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+
+* vtx amplifier, vtrn follows vtx - vpref
+* Low-threshold input pair on its own well, because vpref sits only about 1 V under vdd.
+Xta_t vtt vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 0.5 uA tail
+Xta_p vta vtx vtt vtt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 0.25 uA
+Xtb_p vtrn vpref vtt vtt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 0.25 uA
+Xta_n vta vta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17 at 0.25 uA, long for offset
+Xtb_n vtrn vta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17 at 0.25 uA, long for offset
+* Miller capacitor across the input units. vtrn carries the gates of 47 units and vtx is a
+* high-impedance node as well. More than about 50 fF slows the loop's recovery from the
+* start boost's overshoot.
+Xtr_cc vtrn vtx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF
+* start boost
+* vtx is parked at vdd in power-down, so at enable the amplifier drives vtrn up at once and
+* this follower adds up to about 6 uA from the reference until vtx comes down. On the
+* amplifier's tail alone vtrn took 170 ns to rise. Once settled vtx is at most 0.55 V over
+* vtrn and the follower is off.
+Xtx_off vtx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ parks vtx at vdd
+Xtbs_src tbs vpref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 uA boost
+Xtr_boost tbs vtx vtrn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off when settled
+Xtrn_off vtrn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
+Ctrn_wire vtrn vss 5f $ estimated wire load
+
+* trim bits, inverted for the dump switches and the diode units
+Xt0b_p t0b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xt0b_n t0b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xt1b_p t1b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xt1b_n t1b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xt2b_p t2b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xt2b_n t2b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xt3b_p t3b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xt3b_n t3b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+Xt4b_p t4b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ logic inverter
+Xt4b_n t4b trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic inverter
+
+* trim numerator, 30 + trim[2:0] + trim3 + 3 (trim3 and trim4) sink units into vptd
+Xtsf1 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf2 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf3 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf4 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf5 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf6 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf7 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf8 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf9 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf10 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf11 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf12 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf13 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf14 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf15 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf16 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf17 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf18 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf19 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf20 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf21 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf22 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf23 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf24 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf25 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf26 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf27 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf28 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf29 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xtsf30 vptd vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, fixed
+Xts0a st0 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim0
+Xts1a st1 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim1
+Xts1b st1 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim1
+Xts2a st2 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim2
+Xts2b st2 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim2
+Xts2c st2 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim2
+Xts2d st2 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim2
+Xts3a st3 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim3
+Xts34a st34 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim3 and trim4
+Xts34b st34 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim3 and trim4
+Xts34c st34 vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, trim3 and trim4
+
+* numerator switches
+* Each switched sink group is steered to vptd or dumped to vdd, never turned off. A sink
+* cut off at its drain falls into triode, and the change in its gate charge kicked vtrn
+* by tens of millivolts at every large trim step. The 41 sinks then draw the same current
+* at every trim. NMOS, because vptd sits 0.46 to 1.05 V over vss.
+Xtsw0 vptd trim0 st0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.17 uA
+Xtdu0 vdd t0b st0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.17 uA, dump
+Xtsw1 vptd trim1 st1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.33 uA
+Xtdu1 vdd t1b st1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.33 uA, dump
+Xtsw2 vptd trim2 st2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.67 uA
+Xtdu2 vdd t2b st2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.67 uA, dump
+Xtsw3 vptd trim3 st3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.17 uA
+Xtdu3 vdd t3b st3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.17 uA, dump
+Xtsw34a vptd trim4 sm34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, stacked
+Xtsw34b sm34 trim3 st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, stacked
+Xtdu34a vdd t3b st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, dump
+Xtdu34b vdd t4b st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, dump
+
+* trim denominator: the DAC's diode, 9 + (not trim3) + 4 (not trim4) + 2 (neither) mirror units
+* Sixteen units at the lowest quarter of the trim codes down to nine at the top quarter, so
+* the relative step stays between 2.1 and 3.3% where the numerator alone gives 1.9 to 4.8%.
+Xtp1 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp2 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp3 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp4 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp5 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp6 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp7 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp8 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp9 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode
+Xtp3a dt3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim3 low
+Xtp4a dt4 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim4 low
+Xtp4b dt4 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim4 low
+Xtp4c dt4 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim4 low
+Xtp4d dt4 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim4 low
+Xtp34a dt34 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim3 and trim4 low
+Xtp34b dt34 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode with trim3 and trim4 low
+* NMOS switches here too: a PMOS one at vptd has under its threshold of gate drive.
+Xtpsw3 dt3 t3b vptd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA
+Xtpsw4 dt4 t4b vptd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2 uA
+Xtpsw34a dt34 t3b dm34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, stacked
+Xtpsw34b dm34 t4b vptd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 1 uA, stacked
+Xtp_off vptd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pull-up only
+Xtp_dec vdd vptd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 55 fF, holds vptd up in a ramp
+Ctp_wire vptd vdd 5f $ estimated wire load
+
 * tuning DAC, I_u (2 + code) into vtn
-Xdf1 vtn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
-Xdf2 vtn vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
-Xd0a d0 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 0
-Xd1a d1 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
-Xd1b d1 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
-Xd2a d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
-Xd2b d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
-Xd2c d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
-Xd2d d2 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
-Xd3a d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3b d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3c d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3d d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3e d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3f d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3g d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
-Xd3h d3 vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xdf1 vtn vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
+Xdf2 vtn vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, fixed
+Xd0a d0 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 0
+Xd1a d1 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
+Xd1b d1 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 1
+Xd2a d2 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2b d2 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2c d2 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd2d d2 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 2
+Xd3a d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3b d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3c d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3d d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3e d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3f d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3g d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
+Xd3h d3 vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, bit 3
 
 * leg switches
 * PMOS on their own wells, because vtn reaches 0.81 V at ss_cold and an NMOS switch there

@@ -6,7 +6,8 @@
 
 .subckt lectune_top inp inn outp outn iref code0 code1 code2 code3 en ready vdd vss
 
-xbias iref code0 code1 code2 code3 en clk_en vt_n vw_n vf_n vf_p vb_n clk bias_ok vdd vss
+* trim held at its default (16), today's tuning current, until the control block drives it
+xbias iref code0 code1 code2 code3 vss vss vss vss vdd en clk_en vt_n vw_n vf_n vf_p vb_n clk bias_ok vdd vss
 + lectune_bias
 xseq clk_sharp en bias_ok code3 code2 code1 code0 clk_en rst1 rst2 rst3 ready vdd vss
 + lectune_sequencer

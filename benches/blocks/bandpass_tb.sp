@@ -13,7 +13,7 @@ vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 dc {vdd*floor(code/8)}
 vclken clk_en 0 dc 0
-xbias iref code0 code1 code2 code3 en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
+xbias iref code0 code1 code2 code3 0 0 0 0 vdd en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 
 * inverted enable for the PMOS tails
 xenn en_n en 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

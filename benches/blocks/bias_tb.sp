@@ -2,25 +2,52 @@
 .include $ROOT/spice/lectune_bias.spice
 
 .param vdd=1.8 code=0
-.param tie=0 iref_on=1
+.param tie=0 iref_on=1 sweep=0
 .param bit0={code-2*floor(code/2)} bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)} bit3={floor(code/8)}
 
-* supply ramp, enable at 0.2 us, clock request until 1.2 us, power-down at 3.4 us
+* supply ramp, enable at 0.2 us, clock request until 1.2 us, power-down at 3.4 us except in
+* the trim sweep
 Vdd vdd 0 pwl(0 0 100n {vdd})
 Ven_wave en_wave 0 pwl(0 0 200n 0 201n {vdd} 3400n {vdd} 3401n 0)
-Bbias_en bias_en 0 v={tie*v(vdd)+(1-tie)*v(en_wave)}
+Ven_hold en_hold 0 pwl(0 0 200n 0 201n {vdd})
+Bbias_en bias_en 0 v={tie*v(vdd)+(1-tie)*((1-sweep)*v(en_wave)+sweep*v(en_hold))}
 Vclk_en clk_en 0 pwl(0 0 200n 0 201n {vdd} 1200n {vdd} 1201n 0)
 Iref iref 0 pwl(0 0 100n {10u*iref_on})
 
 * code bits follow the supply; the code steps to its complement at 1.4 us and back at 2.4 us
+* except in the trim sweep
 Vstep step 0 pwl(0 0 1400n 0 1401n 1 2400n 1 2401n 0)
-Bcode0 code0 0 v={v(vdd)*abs(bit0-v(step))}
-Bcode1 code1 0 v={v(vdd)*abs(bit1-v(step))}
-Bcode2 code2 0 v={v(vdd)*abs(bit2-v(step))}
-Bcode3 code3 0 v={v(vdd)*abs(bit3-v(step))}
+Bcode0 code0 0 v={v(vdd)*abs(bit0-(1-sweep)*v(step))}
+Bcode1 code1 0 v={v(vdd)*abs(bit1-(1-sweep)*v(step))}
+Bcode2 code2 0 v={v(vdd)*abs(bit2-(1-sweep)*v(step))}
+Bcode3 code3 0 v={v(vdd)*abs(bit3-(1-sweep)*v(step))}
 
-Xdut iref code0 code1 code2 code3 bias_en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
+* trim at its default (16) unless sweep=1; see the trim sweep below
+.param trim_default=16 dwell=200n
+.param td0={trim_default-2*floor(trim_default/2)} td1={floor(trim_default/2)-2*floor(trim_default/4)}
+.param td2={floor(trim_default/4)-2*floor(trim_default/8)} td3={floor(trim_default/8)-2*floor(trim_default/16)}
+.param td4={floor(trim_default/16)}
+
+* trim sweep: default until 1.2 us, 0 until 1.8 us, then one code up every dwell to 31,
+* a step to 0 and, 0.6 us later, a step back to 31
+.param tcount=1800n tzero={tcount+31*dwell} tfull={tzero+600n}
+Vgdef gdef 0 pwl(0 1 1200n 1 1201n 0)
+Vgcnt gcnt 0 pwl(0 0 {tcount} 0 {tcount+1n} 1 {tzero} 1 {tzero+1n} 0)
+Vgfull gfull 0 pwl(0 0 {tfull} 0 {tfull+1n} 1)
+Vcnt0 cnt0 0 pulse(0 1 {tcount} 1n 1n {dwell-1n} {2*dwell})
+Vcnt1 cnt1 0 pulse(0 1 {tcount+dwell} 1n 1n {2*dwell-1n} {4*dwell})
+Vcnt2 cnt2 0 pulse(0 1 {tcount+3*dwell} 1n 1n {4*dwell-1n} {8*dwell})
+Vcnt3 cnt3 0 pulse(0 1 {tcount+7*dwell} 1n 1n {8*dwell-1n} {16*dwell})
+Vcnt4 cnt4 0 pulse(0 1 {tcount+15*dwell} 1n 1n {16*dwell-1n} {32*dwell})
+Btrim0 trim0 0 v={v(vdd)*((1-sweep)*td0+sweep*(td0*v(gdef)+v(gcnt)*v(cnt0)+v(gfull)))}
+Btrim1 trim1 0 v={v(vdd)*((1-sweep)*td1+sweep*(td1*v(gdef)+v(gcnt)*v(cnt1)+v(gfull)))}
+Btrim2 trim2 0 v={v(vdd)*((1-sweep)*td2+sweep*(td2*v(gdef)+v(gcnt)*v(cnt2)+v(gfull)))}
+Btrim3 trim3 0 v={v(vdd)*((1-sweep)*td3+sweep*(td3*v(gdef)+v(gcnt)*v(cnt3)+v(gfull)))}
+Btrim4 trim4 0 v={v(vdd)*((1-sweep)*td4+sweep*(td4*v(gdef)+v(gcnt)*v(cnt4)+v(gfull)))}
+
+Xdut iref code0 code1 code2 code3 trim0 trim1 trim2 trim3 trim4 bias_en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0
++ lectune_bias
 Cclk clk 0 10f
 
 * line probes
@@ -39,13 +66,20 @@ Xpbn bn_m vbn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 Efn fn_d 0 vfn 0 1
 Vifn fn_d fn_m 0
 Xpfn fn_m vfn 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the trim's error at its default: a mirror unit on the DAC's diode against one on the
+* reference diode, both drains at vtn as in the DAC's fixed units
+Eut ut_d 0 vtn 0 1
+Viut ut_m ut_d 0
+Xput ut_m xdut.vptd vprobe vprobe sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Viur ur_m ut_d 0
+Xpur ur_m xdut.vpref vprobe vprobe sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Efp fp_d 0 vfp 0 1
 Vifp fp_m fp_d 0
 Xpfp fp_m vfp vprobe vprobe sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .control
 set num_threads=1
-save v(vdd) v(bias_en) v(vtn) v(vwn) v(vfn) v(vfp) v(vbn) v(clk) v(bias_ok) i(vdd) i(vitn) i(viwn) i(vifn) i(vifp) i(vibn)
+save v(vdd) v(bias_en) v(vtn) v(vwn) v(vfn) v(vfp) v(vbn) v(clk) v(bias_ok) i(vdd) i(vitn) i(viwn) i(vifn) i(vifp) i(vibn) i(viut) i(viur)
 tran 5n 6000n
 let supply = v(vdd)[length(v(vdd))-1]
 let half = supply/2
@@ -76,6 +110,10 @@ echo "iwn_ua = $&iwn_ua"
 echo "ibn_ua = $&ibn_ua"
 echo "ifn_na = $&ifn_na"
 echo "ifp_na = $&ifp_na"
+meas tran iut_a find i(viut) at=1390n
+meas tran iur_a find i(viur) at=1390n
+let trim_default_err_pct = 100*(iut_a/iur_a-1)
+echo "trim_default_err_pct = $&trim_default_err_pct"
 
 * settling: the last time a line leaves a band of 1% of its final distance from the nearer
 * rail, timed from the bias_en edge; a line that never enters the band reads the whole window
@@ -104,15 +142,24 @@ let erra = abs(v(vtn)-a_vtn)-0.01*abs(a_vtn)
 let errb = abs(v(vtn)-b_vtn)-0.01*abs(b_vtn)
 let crossa = -1
 let crossb = -1
-meas tran crossa when erra=0 cross=last from=1401n to=2390n
-meas tran crossb when errb=0 cross=last from=2401n to=3390n
-let ns_a = (crossa - 1400.5e-9)*1e9
-let ns_b = (crossb - 2400.5e-9)*1e9
-if crossa < 0
-  let ns_a = 989.5
+* a step that never leaves the band (code 8 and back from 7 at some corners) reads 0
+meas tran erra_max max erra from=1401n to=2390n
+meas tran errb_max max errb from=2401n to=3390n
+let ns_a = 0
+let ns_b = 0
+if erra_max > 0
+  meas tran crossa when erra=0 cross=last from=1401n to=2390n
+  let ns_a = (crossa - 1400.5e-9)*1e9
+  if crossa < 0
+    let ns_a = 989.5
+  end
 end
-if crossb < 0
-  let ns_b = 989.5
+if errb_max > 0
+  meas tran crossb when errb=0 cross=last from=2401n to=3390n
+  let ns_b = (crossb - 2400.5e-9)*1e9
+  if crossb < 0
+    let ns_b = 989.5
+  end
 end
 echo "vtn$step = $&ns_a"
 echo "vtn$back = $&ns_b"
@@ -151,6 +198,123 @@ let off_n = abs(off_vtn)+abs(off_vwn)+abs(off_vfn)+abs(off_vbn)+abs(off_clk)+abs
 let off_p = abs(supply-off_vfp)
 let off_sum_mv = 1e3*(off_n+off_p)
 echo "off_sum_mv = $&off_sum_mv"
+
+* trim sweep from power-up with the code held
+alterparam sweep=1
+reset
+save v(vdd) i(vitn) @m.xdut.xtdu0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu1.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xtdu2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu34a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu34b.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xtr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xta_t.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtbs_src.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp5.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp8.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtp9.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp3a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp4a.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtp4b.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp4c.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp4d.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtp34a.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp34b.msky130_fd_pr__pfet_01v8[id]
+tran 5n 9400n
+let tcount = 1800e-9
+let dwell = 200e-9
+let tzero = tcount+31*dwell
+let tfull = tzero+600e-9
+let tend = tfull+600e-9
+let itrim = i(vitn)
+
+* levels: each code read at the end of its dwell, against the default's
+meas tran trim_ref find itrim at=1195n
+let tk = tcount-5e-9
+meas tran trim_prev find itrim at=$&tk
+let trim_low = trim_prev/trim_ref
+let step_min = 1
+let step_max = -1
+let k = 1
+while k < 32
+  let tk = tcount+k*dwell-5e-9
+  meas tran trim_level find itrim at=$&tk
+  let ratio = trim_level/trim_prev-1
+  if ratio < step_min
+    let step_min = ratio
+  end
+  if ratio > step_max
+    let step_max = ratio
+  end
+  let trim_prev = trim_level
+  let k = k+1
+end
+let trim_high = trim_prev/trim_ref
+let trim_step_min_pct = 100*step_min
+let trim_step_max_pct = 100*step_max
+let trim_ref_ua = trim_ref*1e6
+echo "trim_ref_ua = $&trim_ref_ua"
+echo "trim_low = $&trim_low"
+echo "trim_high = $&trim_high"
+echo "trim_step_min_pct = $&trim_step_min_pct"
+echo "trim_step_max_pct = $&trim_step_max_pct"
+
+* settling after the full-range steps: the last time the line's current leaves 0.5% of
+* its final value, about a sixth of a step
+let tk = tfull-5e-9
+meas tran trim_zero find itrim at=$&tk
+let tk = tend-5e-9
+meas tran trim_full find itrim at=$&tk
+let errd = abs(itrim-trim_zero)-0.005*trim_zero
+let erru = abs(itrim-trim_full)-0.005*trim_full
+let crossd = -1
+let crossu = -1
+let ta = tzero+1e-9
+let tb = tfull-5e-9
+meas tran crossd when errd=0 cross=last from=$&ta to=$&tb
+let ta = tfull+1e-9
+let tb = tend-5e-9
+meas tran crossu when erru=0 cross=last from=$&ta to=$&tb
+let trim_down_settle_ns = (crossd-tzero-0.5e-9)*1e9
+let trim_up_settle_ns = (crossu-tfull-0.5e-9)*1e9
+if crossd < 0
+  let trim_down_settle_ns = 600
+end
+if crossu < 0
+  let trim_up_settle_ns = 600
+end
+echo "trim_down_settle_ns = $&trim_down_settle_ns"
+echo "trim_up_settle_ns = $&trim_up_settle_ns"
+
+* the trim branch's own supply current at the default and at full trim: its mirror units,
+* the amplifier's tail and start boost, the DAC's diode and the dumped sinks
+let ibranch = 0*i(vitn)
+let ibranch = ibranch+@m.xdut.xtr1.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtr2.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xta_t.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtbs_src.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp1.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp2.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp3.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp4.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp5.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp6.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp7.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp8.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp9.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp3a.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp4a.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp4b.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp4c.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp4d.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp34a.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtp34b.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu0.msky130_fd_pr__nfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu1.msky130_fd_pr__nfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu2.msky130_fd_pr__nfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu3.msky130_fd_pr__nfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu34a.msky130_fd_pr__nfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtdu34b.msky130_fd_pr__nfet_01v8[id]
+meas tran trim_branch_default find ibranch at=1195n
+let tk = tzero-5e-9
+meas tran trim_branch_full find ibranch at=$&tk
+let trim_branch_ua = 1e6*trim_branch_full
+if trim_branch_default > trim_branch_full
+  let trim_branch_ua = 1e6*trim_branch_default
+end
+echo "trim_branch_ua = $&trim_branch_ua"
+alterparam sweep=0
 
 * supply ramp with bias_en tied to vdd: bias_ok must cross half-supply once, upward
 alterparam tie=1

@@ -11,7 +11,7 @@ Vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
 Vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 Vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 Vcode3 code3 0 dc {vdd*floor(code/8)}
-Xbias iref code0 code1 code2 code3 en 0 vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
+Xbias iref code0 code1 code2 code3 0 0 0 0 vdd en 0 vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 
 * input level
 * BP2's output sits one lvt forward PMOS Vsg below the supply. An lvt PMOS diode

@@ -11,7 +11,7 @@ vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
 vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
 vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 dc {vdd*floor(code/8)}
-xbias iref code0 code1 code2 code3 en 0 vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
+xbias iref code0 code1 code2 code3 0 0 0 0 vdd en 0 vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 cclk clk 0 10f
 
 * inverted enable for the PMOS tail, as in lectune_top

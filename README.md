@@ -149,7 +149,7 @@ Other targets:
 | `make cell-bench` | one tuned cell from power-up with the bias block at the five corners, ff_hot at 1.62 V and eight mismatch seeds: V_FG - V_out, f_L, open-loop gain, every device's margin |
 | `make gain-bench` | the gain stage at the five corners: gain, corners, noise, supply |
 | `make bandpass-bench` | one stage loaded by a second: w1, w3, Q, rejection, low band (CORNER=name) |
-| `make bias-bench`, `make buffer-bench` | the bias block's lines and the buffer at the five corners |
+| `make bias-bench`, `make buffer-bench` | the bias block's lines and the buffer at the five corners; the trim DAC's default error, range, steps and branch current there and over eight mismatch seeds |
 | `make noise-contrib` | the noise bench on the schematic at its worst corner (ff_hot, code 0) with each block's share and each device's thermal and flicker parts |
 | `make noise-schematic` | the noise row on the schematic at every corner |
 | `make crossings` | the whole chain, core extracted, at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
