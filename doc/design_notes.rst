@@ -930,3 +930,7 @@ Trim steps reversed by mismatch (open)
    reversed step (the control block's redundant step), are needed before the trim is
    closed in a loop. The bench's default error under mismatch (-10.5 to +17.6%) is
    mostly the two single-unit probes' own mismatch, so it is read only without seeds.
+   The vtn line's unit current at the default, the honest figure, spread from 7.38 to
+   10.4 uA over the same seeds, where the circuit of a1df43d spreads from 7.62 to
+   9.14 uA (8.46 uA nominal in both), so the trim's reference widens the spread of the
+   untrimmed centre as it stands.
