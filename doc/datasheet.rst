@@ -291,9 +291,10 @@ Trim
    30 + trim[2:0] + trim3 + 3 (trim3 and trim4) sinks of a sixth of a microampere into
    16, 13, 10 or 9 diode units as trim4 and trim3 go 00, 01, 10 and 11. The default,
    16 (trim4 high, the rest low), gives I_u within 0.2% of 0.5 uA at every corner, and
-   lectune_top ties the trim there. The branch draws 8.4 to 8.5 uA at every trim
+   lectune_top ties the trim there. The branch draws 9.4 to 9.5 uA at every trim
    (``make bias-bench``, five corners, codes 0 and 15). A full-range step settles in
-   about 130 ns at tt.
+   55 to 205 ns at tt. Under mismatch a step can reverse (down to -0.84% over eight
+   seeds at tt), so a search over the trim must tolerate one reversed step.
 
 Enable and power-down
    en high starts the bias block. The sequencer is held in reset until the bias block

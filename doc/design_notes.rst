@@ -881,8 +881,8 @@ Current injection that set 1 A of dc
 Trim DAC
 --------
 
-The trim DAC scales the tuning DAC's unit current by a 5-bit trim. Two mirror units copy
-1 uA from the reference into six NMOS sink units (vtrn). Sink units of the same geometry
+The trim DAC scales the tuning DAC's unit current by a 5-bit trim. Four mirror units copy
+2 uA from the reference into twelve NMOS sink units (vtrn). Sink units of the same geometry
 feed the tuning DAC's own PMOS diode (vptd), and the DAC's units mirror vptd in place of
 vpref. The ratio is the number of sinks over the number of diode units, and at the
 default trim (16) it is 30 sinks of a sixth of a microampere into 10 diode units, so
@@ -921,9 +921,10 @@ Tuned line slow to start
    after vtx had first charged from 0 V on 1 uA. A larger Miller capacitor slowed it
    further, and a smaller one with a doubled tail rang. Fix: vtx is parked at vdd in
    power-down, and a follower from a 6 uA source lifts vtrn while vtx is high and is off
-   once the loop settles. vtn now settles 208 to 315 ns after bias_en over the corners
+   once the loop settles. vtn then settled 208 to 315 ns after bias_en over the corners
    (``make bias-bench``), before the first release, which comes four ring edges after
-   bias_ok (141 to 200 ns).
+   bias_ok (141 to 200 ns). With twelve input units the source is 12 uA, and vtn settles
+   in 156 to 280 ns (see "Trim steps reversed by mismatch").
 
 Bias bench stopped at code 8
    Symptom: the bias bench at code 8 ended with "measure crossb: out of interval", also
@@ -943,15 +944,60 @@ Steps of the trim
 Trim steps reversed by mismatch (open)
    Symptom: over eight mismatch seeds at tt, code 15 (``make bias-bench``) the smallest
    step fell to -1.2% (seed 4), and to -0.2 and -0.04% in two more, so the trim is not
-   monotonic there. The largest step reached 5.0%, the range stayed within 0.625 to
-   0.642 and 1.48 to 1.58, and the branch drew 7.7 to 9.6 uA. Cause: the diode and sink
-   units are single W=1 L=1 devices in weak inversion, and at the junctions of the four
-   segments (codes 8, 16 and 24) several groups change at once, so their mismatch lands
-   on one step of 2.1 to 3.3%. Fix: none yet. Larger units, or a search that tolerates a
-   reversed step (the control block's redundant step), are needed before the trim is
-   closed in a loop. The bench's default error under mismatch (-10.5 to +17.6%) is
-   mostly the two single-unit probes' own mismatch, so it is read only without seeds.
-   The vtn line's unit current at the default, the honest figure, spread from 7.38 to
-   10.4 uA over the same seeds, where the circuit of a1df43d spreads from 7.62 to
-   9.14 uA (8.46 uA nominal in both), so the trim's reference widens the spread of the
-   untrimmed centre as it stands.
+   monotonic there, and the largest step reached 5.0%. The vtn line's unit current at
+   the default spread from 7.38 to 10.4 uA over the same seeds, where the circuit of
+   a1df43d spreads from 7.62 to 9.14 uA (8.46 uA nominal in both). The bench's default
+   error under mismatch is mostly the two single-unit probes' own mismatch, so it is
+   read only without seeds.
+
+   Cause: the diode and sink units are single W=1 L=1 devices in weak inversion, and at
+   the junctions of the four segments (codes 8, 16 and 24) several groups change at
+   once, so their mismatch lands on one step of 2.1 to 3.3%. Reading each group's
+   current at the default over the same seeds split the default's error into the copy
+   of vpref (two units, about 6% one sigma), the six input sinks against the 30 fixed
+   ones (about 5%), the DAC against its diode (about 4%) and the line unit against the
+   probe (about 5.5%, also in a1df43d). The copy of vpref must stay the reference's unit
+   so that the default tracks over the corners, and it can only be averaged.
+
+   Fix so far: four mirror units (2 uA) into twelve input sinks, and the start boost's
+   source doubled to 12 uA for the larger gate on vtrn. ``make bias-bench`` on the
+   worktree state of 2026-12-25 gives a default unit current of 8.38 to 9.51 uA over the
+   seeds (1.13 uA wide against 1.52 uA on a1df43d, though above its 9.14 uA top in two
+   seeds), the default within 0.2% at every corner except ff_hot, code 0 (+0.202%), vtn
+   settled in 156 to 280 ns, and the branch at 9.38 to 9.46 uA over the corners (9.24 to
+   10.28 uA over the seeds, since the branch follows the copy's error). The steps are
+   still reversed in three seeds (-0.64, -0.84 and -0.12%, seeds 2, 3 and 4) and the
+   largest reaches 7.0%, so the trim must not yet be closed in a loop that assumes a
+   monotonic trim. The start-up bench (``signoff sim signoff/lectune.toml startup
+   --corner ss_cold --samples 0`` and ``--corner tt``, same state) gives a settling
+   error of 5.10 and 5.43 mV and ready at 0.690 and 0.526 us, against 5.57 and 5.98 mV
+   and 0.687 and 0.491 us on main at 50789e1.
+
+   Tried and not kept, each with the same four units and twelve input sinks:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Units changed
+        - Result
+      * - Sinks W=0.42 L=4, diode and DAC W=2 L=2
+        - The W=2 L=2 diode sits 43 to 63 mV under vpref over the corners, so the sinks
+          into vptd see that much less drain voltage than the input sinks and drew 0.45%
+          less at tt.
+      * - Sinks W=0.42 L=4, diode and DAC W=4 L=1.5 (Vsg within 8 mV of the unit)
+        - Monotonic in all seeds with the smallest step 0.79%, spread 8.29 to 9.57 uA,
+          but vtn settled in 316 to 333 ns at tt, because vtx comes down from vdd only on
+          the input sinks' excess current. A 12 uA boost gave 292 ns at tt and 394 ns
+          at ss_cold. With W=2.5 L=1.25 diode units and a 35, 55 or 80 fF Miller
+          capacitor (80 fF with a doubled amplifier tail) ss_cold stayed at 367 to
+          390 ns.
+      * - Sinks W=1 L=1, diode and DAC W=2.5 L=1.25 (Vsg within 4 mV at every corner)
+        - Monotonic in all seeds (smallest steps 0.10, 0.30 and 0.46%), spread 8.38 to
+          9.58 uA, vtn 270 ns at ss_cold, but the default moved by up to 0.33% at the ff
+          corners (-0.33% at ff_cold, code 0), because the longer DAC units see vtn with
+          less output conductance than the reference's unit does.
+      * - Sinks W=0.42 L=2.5, diode and DAC W=2.5 L=1.25
+        - Much the same: smallest steps 0.17, 0.29 and 0.61%, vtn 286 ns at ss_cold.
+
+   Before the trim is closed in a loop, either the DAC moves to the larger units and the
+   default's 0.33% is accepted, or the control block's search tolerates a reversed step.

@@ -67,18 +67,32 @@ Xgb3_pb gb3 y gb3m vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2
 Xgb3_na gb3 code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 Xgb3_nb gb3 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ logic nor
 
-* trim reference: two mirror units (1 uA) into six sink units
+* trim reference: four mirror units (2 uA) into twelve sink units
+* Four units, because this copy of vpref carries straight into the default's I_u: with
+* two its mismatch alone spread I_u by about 6% (one sigma) over the seeds. A fifth unit
+* would take the branch over 10 uA.
 * The sink units' drain vtx is held at vpref by the amplifier below rather than at their
 * gate, so the mirror units and the sinks into vptd see the drain voltages of the diodes
 * they copy. As plain diodes they put the default 4.8% low to 10.3% high over the corners.
 Xtr1 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xtr2 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xtr3 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+Xtr4 vtx vpref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
 Xtrd1 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
 Xtrd2 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
 Xtrd3 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
 Xtrd4 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
 Xtrd5 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
 Xtrd6 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd7 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd8 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd9 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd10 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd11 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+Xtrd12 vtx vtrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink unit, input
+* Sink units stay W=1 L=1. W=0.42 L=4 units (about half the mismatch, gm/ID 15) put 1.7
+* times the gate on vtrn, and vtn then settled 390 ns after bias_en at ss_cold because vtx
+* came down from vdd late.
 
 * vtx amplifier, vtrn follows vtx - vpref
 * Low-threshold input pair on its own well, because vpref sits only about 1 V under vdd.
@@ -87,17 +101,18 @@ Xta_p vta vtx vtt vtt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 Xtb_p vtrn vpref vtt vtt sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 15 at 0.25 uA
 Xta_n vta vta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17 at 0.25 uA, long for offset
 Xtb_n vtrn vta vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ gm/ID 17 at 0.25 uA, long for offset
-* Miller capacitor across the input units. vtrn carries the gates of 47 units and vtx is a
+* Miller capacitor across the input units. vtrn carries the gates of 53 units and vtx is a
 * high-impedance node as well. More than about 50 fF slows the loop's recovery from the
 * start boost's overshoot.
 Xtr_cc vtrn vtx sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF
 * start boost
 * vtx is parked at vdd in power-down, so at enable the amplifier drives vtrn up at once and
-* this follower adds up to about 6 uA from the reference until vtx comes down. On the
-* amplifier's tail alone vtrn took 170 ns to rise. Once settled vtx is at most 0.55 V over
-* vtrn and the follower is off.
+* this follower adds up to about 12 uA from the reference until vtx comes down. On the
+* amplifier's tail alone vtrn took 170 ns to rise. The twelve input units add gate to vtrn,
+* so the boost is twice its first size. Once settled vtx is at most 0.55 V over vtrn and
+* the follower is off.
 Xtx_off vtx en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ parks vtx at vdd
-Xtbs_src tbs vpref vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ about 6 uA boost
+Xtbs_src tbs vpref vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ about 12 uA boost
 Xtr_boost tbs vtx vtrn vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, off when settled
 Xtrn_off vtrn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pull-down only
 Ctrn_wire vtrn vss 5f $ estimated wire load
@@ -175,7 +190,10 @@ Xtsw34b sm34 trim3 st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 Xtdu34a vdd t3b st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, dump
 Xtdu34b vdd t4b st34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 0.5 uA, dump
 
-* trim denominator: the DAC's diode, 9 + (not trim3) + 4 (not trim4) + 2 (neither) mirror units
+* trim denominator: the DAC's diode, 9 + (not trim3) + 4 (not trim4) + 2 (neither) units
+* Diode and DAC units stay the reference's unit. W=2.5 L=1.25 units (same Vsg within 4 mV)
+* kept every step positive over the seeds but moved the default I_u by up to 0.33% at the
+* ff corners through their lower output conductance at vtn.
 * Sixteen units at the lowest quarter of the trim codes down to nine at the top quarter, so
 * the relative step stays between 2.1 and 3.3% where the numerator alone gives 1.9 to 4.8%.
 Xtp1 vptd vptd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, diode

@@ -204,7 +204,8 @@ alterparam sweep=1
 reset
 save v(vdd) i(vitn) @m.xdut.xtdu0.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu1.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xtdu2.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu34a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xtdu34b.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xtr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtr2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xta_t.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtr1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtr2.msky130_fd_pr__pfet_01v8[id]
++ @m.xdut.xtr3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtr4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xta_t.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xtbs_src.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp1.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp2.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xtp3.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp4.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp5.msky130_fd_pr__pfet_01v8[id]
 + @m.xdut.xtp6.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp7.msky130_fd_pr__pfet_01v8[id] @m.xdut.xtp8.msky130_fd_pr__pfet_01v8[id]
@@ -282,6 +283,8 @@ echo "trim_up_settle_ns = $&trim_up_settle_ns"
 let ibranch = 0*i(vitn)
 let ibranch = ibranch+@m.xdut.xtr1.msky130_fd_pr__pfet_01v8[id]
 let ibranch = ibranch+@m.xdut.xtr2.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtr3.msky130_fd_pr__pfet_01v8[id]
+let ibranch = ibranch+@m.xdut.xtr4.msky130_fd_pr__pfet_01v8[id]
 let ibranch = ibranch+@m.xdut.xta_t.msky130_fd_pr__pfet_01v8[id]
 let ibranch = ibranch+@m.xdut.xtbs_src.msky130_fd_pr__pfet_01v8[id]
 let ibranch = ibranch+@m.xdut.xtp1.msky130_fd_pr__pfet_01v8[id]
