@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CODE ?= 8
 
-.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench powerdown noise-contrib noise-schematic ac-seeding core-extracted clean
+.PHONY: all deps test signoff response cell-bench gain-bench bandpass-bench bias-bench buffer-bench powerdown noise-contrib noise-schematic ac-seeding core-extracted master-bench clean
 .DEFAULT_GOAL := all
 
 include mk/sequencer.mk
@@ -12,6 +12,7 @@ include mk/gmid.mk
 include mk/flow.mk
 include mk/model.mk
 include mk/curves.mk
+include mk/master.mk
 
 all: sequencer gmid
 

@@ -856,3 +856,186 @@ Start-up's second code began at the settled state
    last, here the continued copy with its sources held and its .ic lines, not the
    circuit that is current. Fix: the start-up bench keeps the seeded copy made from
    run.sp as the last deck read, so that ``reset`` reloads the power-up circuit.
+
+Master oscillator
+=================
+
+The master (spice/lectune_master.spice) is one bandpass stage of the filter on vt_n,
+with A2's feedback capacitor and Cq both cut to a quarter, closed by a capacitive
+divider from each output back to the same side's input. The divider's lower capacitor
+is a varactor, which an amplitude loop sets so that the loop gain at the centre sits
+just above unity. The calibration counts its cycles, so what matters is kappa, its
+frequency over the whole chain's centre, which should stay within 1% of its tt value at
+every corner and code. Every sweep below is ``python3 scripts/master_kappa.py --jobs 5``
+(the same as ``make master-bench``) on the worktree state of 2026-12-25 named with it,
+with the centres taken on the extracted core. Loop gains come from a scratch bench that
+is not kept: the master with vctl held by a source and the loop opened at the divider's
+top capacitors, read by double injection (Middlebrook's voltage and current injection).
+
+Loop gain out of the varactor's reach
+-------------------------------------
+
+Symptom
+   On the master as first written (3.5 top units, varactor vm=2, PMOS input loads) ff_hot
+   and ff_hot at 1.62 V did not oscillate at any code. At ss_cold, code 0 vctl sat at
+   14 mV with 0.53 V of swing and kappa read 0.751, at ss_cold, code 15 the master ran
+   in its common mode (0.45 V, kappa 0.464), and ss_cold, code 8 gave irregular periods.
+   Where it ran properly, kappa read 0.916 to 0.998.
+
+Cause
+   The inputs' level came from PMOS diodes, 0.31 V at ss_cold to 0.86 V at ff_hot, and
+   the varactor only changes between about -0.3 and +0.55 V of gate over well, so each
+   end of the corners reached part of the range. Over vctl the loop gain spanned -2.8 to
+   +2.5 dB at tt, code 8, while the stage's gain at its centre is about 5 dB higher at
+   the ss corners than at ff_hot: at the least capacitance ff_hot, code 0 read -0.3 dB,
+   and at the most ss_cold, code 0 still read +2.8 dB.
+
+Fix, first attempt
+   NMOS diode and cross loads set the inputs, higher at ss, where the loop wants the
+   larger capacitance (0.80 V at ss_cold and 0.71 V at ff_hot with the final loads).
+   The varactor doubled to vm=4 and the top capacitor went to six units. The loop gain
+   then spans -7.1 to +1.5 dB at ff_hot, code 15 and -0.6 to +6.4 dB at ss_cold,
+   code 0 (final loads). That sweep was stopped after code 0, before any code 8 run had
+   finished, because of the two notes that follow. At code 0 kappa read 0.823 (ff_hot,
+   its swing still drifting by 27%) and 0.860 (ff_cold); ss_cold stopped, ss_hot gave
+   too few cycles and tt stopped on the error of the fourth note.
+
+Detector gates held at the release
+----------------------------------
+
+Symptom
+   With the first attempt's range, the master at ss_cold, code 0 stopped 3 us after its
+   release and did not start again, and at tt, code 0 the swing fell by a third over
+   12 us while vctl moved by 14 mV and the frequency rose with it.
+
+Cause
+   The detector's gates were reset once, at the release, and then floated on their
+   coupling capacitors. At ss_cold they kept the outputs' values of that instant,
+   0.544 V and 0.690 V, so the pair drew many times its zero-swing current and emptied
+   vctl.
+
+Fix, second attempt
+   Restore devices at I_f pull the gates back to vb in about 0.2 us. In that sweep 8 of
+   the 18 runs gave kappa, 0.854 to 0.912, and 0.862 (ff_hot) to 0.912 (ss_hot) at
+   code 8. ss_cold, code 15 ran in its common mode again (0.39 V at 30.7 MHz), and the
+   other runs stopped and restarted inside the count or gave irregular periods, which
+   the next note explains.
+
+Amplitude loop without damping
+------------------------------
+
+Symptom
+   After the release the swing ran to 0.7 to 1.2 V while vctl came down from the
+   supply. vctl then went past its working point and the master stopped (ss_cold, codes 0
+   and 15) and started again microseconds later. At tt, code 8 amplitude and frequency
+   kept swinging by 15% and 2% at about 1 MHz, and at ff_cold, code 15 the swing ran
+   away after 6 us (10 us runs of the master bench at five corner and code pairs).
+   Limiting the detector's discharge current only slowed vctl down, and the master
+   spent 3 us compressed. Starting vctl one PMOS Vsg under the supply left the master
+   under unity at tt and ss_cold, so it started 2 us later from what was left of the
+   kick, with the same overshoot. Restore devices ten times faster made the loop relax
+   harder at tt, code 8 and ff_cold, code 15.
+
+Cause
+   The envelope integrates the loop gain's excess and vctl integrates the detector's
+   error, so the loop is two integrators with no damping. Also, the detector's
+   reference gate took the outputs' common mode through half-size couplings and
+   rectified its swing at twice the frequency, which raised the charge current as the
+   swing grew. With half the final load current the common-mode loop gain still
+   reached 0 dB at ss_cold, code 15 with vctl at the supply (loop bench).
+
+Fix, third attempt
+   A resistor of about 1 Mohm (five long NMOS, with a PMOS pair for vctl near the
+   supply) in series with the main 0.45 pF puts a zero near 0.3 MHz, and 80 fF on vctl
+   itself takes the detector's ripple. The reference gate sits on vb. The charge source
+   is four units against the pair's two at zero swing, so a stopped master recovers at
+   two units. The input loads carry 10 uA a device, which holds the common-mode loop
+   gain at -4.3 dB or less (ss_cold, ss_hot and ff_hot at code 15 and ss_cold at code 0,
+   vctl anywhere). Every run of the final sweep then gave its figure.
+
+Varactor model overflow in the bench's .op
+------------------------------------------
+
+Symptom
+   A master bench run stopped with "Error: -1058.41 out of range for cosh in line
+   b.xmaster.xvarn.bcg" (tt, code 0, first attempt), which block_bench.py counts as a
+   failed run, although the transient went on.
+
+Cause
+   The .op solves the circuit at the sources' settled values with the master enabled,
+   went through gmin stepping, and the varactor model's log(cosh()) overflowed on the
+   way. Setting every source's DC value to 0 V did not avoid it.
+
+Fix
+   The transient starts from the unpowered circuit with ``uic``: every node at 0 V, as
+   every source is at 0 s.
+
+kappa against the 1% aim
+------------------------
+
+The final sweep (third attempt, ``python3 scripts/master_kappa.py --jobs 5`` on the
+worktree state of 2026-12-25) gives every run, with the common mode under 10 mV and the
+duty cycle 0.48 to 0.74:
+
+==========  ====  ==============  ==============  ======  ==============  ========
+corner      code  f_master (MHz)  f_centre (MHz)  kappa   against tt (%)  diff (V)
+==========  ====  ==============  ==============  ======  ==============  ========
+tt          0     15.345          17.507          0.8765  0               0.250
+ss_cold     0     16.118          18.464          0.8729  -0.41           0.204
+ss_hot      0     12.875          14.588          0.8825  +0.69           0.277
+ff_cold     0     18.855          21.646          0.8711  -0.62           0.244
+ff_hot      0     14.586          16.803          0.8681  -0.96           0.319
+ff_hot_low  0     14.108          16.141          0.8740  -0.28           0.309
+tt          8     45.243          49.859          0.9074  0               0.253
+ss_cold     8     47.361          52.971          0.8941  -1.47           0.207
+ss_hot      8     38.469          42.086          0.9140  +0.73           0.289
+ff_cold     8     53.880          60.887          0.8849  -2.48           0.244
+ff_hot      8     41.393          47.654          0.8686  -4.28           0.324
+ff_hot_low  8     40.096          46.147          0.8689  -4.25           0.317
+tt          15    60.434          64.387          0.9386  0               0.312
+ss_cold     15    61.788          67.055          0.9215  -1.83           0.208
+ss_hot      15    51.643          54.453          0.9484  +1.04           0.286
+ff_cold     15    71.316          78.374          0.9100  -3.05           0.262
+ff_hot      15    55.137          61.757          0.8928  -4.88           0.323
+ff_hot_low  15    53.416          59.862          0.8923  -4.93           0.314
+==========  ====  ==============  ==============  ======  ==============  ========
+
+The spread against tt is 1.65% at code 0 (-0.96 to +0.69%), 5.0% at code 8 (-4.28 to
++0.73%) and 6.0% at code 15 (-4.93 to +1.04%). kappa stays within 1% of its tt value
+at code 0 only, and the plan's spread of 1% is missed at every code.
+Two parts limit it, and we split kappa into the master over one stage's own centre and
+that stage over the chain. One stage's centre comes from a scratch copy of
+benches/blocks/bandpass_tb.sp (one stage loaded by a second, schematic) that writes its
+response at 1,000 points a decade for scripts/passband.py; it is not kept.
+
+====  ===================================  ========================================
+code  chain over one stage, against tt     master over one stage, against tt
+====  ===================================  ========================================
+0     -1.80% (ss_cold) to +1.70% (ff_hot)  -2.20% (ss_cold) to +1.42% (ff_hot_low)
+8     -1.30% (ss_cold) to +1.47% (ff_hot)  -2.87% (ff_hot) to +0.47% (ss_hot)
+15    -1.17% (ss_cold) to +1.18% (ff_hot)  -3.81% (ff_hot_low) to +0.95% (ss_hot)
+====  ===================================  ========================================
+
+The chain alone moves against one stage by 2.4 to 3.5% over the corners, so even an
+exact copy of one stage could not hold 1%. The chain sits 1.6 to 5.2% above one stage
+at code 0 and 0.9 to 3.2% below it at code 15. The gain stage, whose upper corner lies
+at 63 to 100 MHz, is the part that one stage lacks; BP1 is loaded by BP2, and the
+chain is the extracted core while the master and the stage are schematics with
+estimated wire loads. The master moves against its own stage too, mostly because the
+divider's setting is not free of phase: the varactor loads A3 through the top
+capacitors (100 to 190 fF over vctl) and changes the input's source, so the loop's
+zero-phase frequency at the working vctl lies 4.7% under its value at the least
+capacitance at ss_cold, code 15 (vctl 0.25 V) and 1.8% under at ff_hot, code 15
+(0.71 V, loop bench with the final input loads). The stage has about 5 dB more gain at
+the ss corners, so they take less from the divider and sit lower on the varactor. A2's gain error, with a third of the filter's feedback factor,
+adds to this and was not separated. At code 0 the two parts cancel in part; at codes 8
+and 15 both pull ff_hot down. Meeting 1% would need a master that carries the chain's
+gain-stage pole, or a divider whose setting leaves A3's load and the input's source
+unchanged, for example the top capacitance split between each side's own input and the
+other side's with a constant sum.
+
+The count error of the short run: the 128 cycles that the master bench counts from
+7 us read 0.03% under a count from 18 us at tt, code 8 and 0.01% under at ss_cold,
+code 0. With the master off the supply branch draws 0.17 to 0.19 uA, 0.58 uA at
+ff_hot with 1.62 V and 1.01 uA at ff_hot. At code 8 a run takes 114 to 135 s of CPU
+time (tt, ss_hot and ff_cold, four runs side by side).

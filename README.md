@@ -160,10 +160,11 @@ Other targets:
 | `make powerdown` | the whole IP with en low: supply current at the five corners, both end codes |
 | `make model-records` | the behavioural model's records: centre against code at the five corners, response, two-tone IM3, noise against frequency |
 | `make curves` | the datasheet's transistor curves: response at three codes, THD against level, start-up |
+| `make master-bench` | the master oscillator against the whole chain's centre (kappa) at the five corners and ff_hot at 1.62 V, codes 0, 8 and 15: amplitudes, duty cycle, both frequencies and each code's spread against tt |
 
 ## Layout of the repository
 
-- `spice/`: one block a file (cell, bandpass stage, gain stage, core, bias, buffer, top).
+- `spice/`: one block a file (cell, bandpass stage, gain stage, core, bias, buffer, master oscillator, top).
 - `layout/`: the gdstk script that draws lectune_core.
 - `rtl/`: the sequencer and its Yosys script; `flow/` its OpenROAD-flow-scripts run;
   `mk/` the make targets of each part.
@@ -218,6 +219,11 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   units, and 169 mV at ss_hot; open-loop gain 33.4 to 35.9 dB at code 0 [36 dB], worst
   at ff_hot, and 35.6 to 37.5 dB at code 15; V_FG - V_out -47 to +15 mV over the
   runs. These misses stand in signoff/pending as cell_margins.
+- Master oscillator for the calibrated mode (`make master-bench` on the worktree state of
+  2026-12-25): the master's frequency over the chain's centre spreads by 1.65%, 5.0% and
+  6.0% at codes 0, 8 and 15 [1%, missed]; it stays within 1% of its tt value at code 0
+  only (design notes, "kappa against the 1% aim"). A master run at code 8 takes 114 to
+  135 s of CPU time.
 - CPU time: `.ci/run` on a clean clone of 2c30736 with an empty HOME took 11 min 48 s of
   wall time and 4,206 s of CPU time (4,032 s user, 174 s system) on an otherwise idle
   8-core machine, with both configurations at SIGNOFF PASS and 373 tests passed. The
