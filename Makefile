@@ -26,6 +26,7 @@ test: deps sequencer
 signoff: sequencer core-extracted
 	signoff run signoff/lectune_core.toml
 	signoff run signoff/lectune.toml
+	signoff run signoff/lectune_cal.toml
 
 # whole chain at the typical corner and one code, as a PNG
 response: deps sequencer core-extracted

@@ -287,14 +287,68 @@ Reference and bias
 
 Trim
    trim[4:0] scales I_u from 0.63 to 1.51 of its untrimmed value in steps of 2.1 to
-   3.3%, rising with the code. The tuning DAC mirrors its own diode, fed by
+   3.3%, rising with the trim. The tuning DAC mirrors its own diode, fed by
    30 + trim[2:0] + trim3 + 3 (trim3 and trim4) sinks of a sixth of a microampere into
    16, 13, 10 or 9 diode units as trim4 and trim3 go 00, 01, 10 and 11. The default,
-   16 (trim4 high, the rest low), gives I_u within 0.2% of 0.5 uA at every corner, and
+   16 (trim4 high, the rest low), gives I_u within 0.21% of 0.5 uA at every corner, and
    lectune_top ties the trim there. The branch draws 9.4 to 9.5 uA at every trim
    (``make bias-bench``, five corners, codes 0 and 15). A full-range step settles in
    55 to 205 ns at tt. Under mismatch a step can reverse (down to -0.84% over eight
    seeds at tt), so a search over the trim must tolerate one reversed step.
+
+Master oscillator
+   lectune_master is the reference that the calibrated mode counts against. It is one
+   bandpass stage on vt_n, with A2's feedback capacitor and Cq cut to a quarter, closed
+   by a capacitive divider whose lower capacitor, a varactor, is set by an amplitude
+   loop, and a differential comparator gives a CMOS clock on osc. It runs only while
+   osc_en is high and draws 0.17 to 0.19 uA when off at most corners, 0.58 uA at ff_hot
+   with 1.62 V and 1.01 uA at ff_hot. Its frequency is a fixed fraction kappa of the
+   filter's centre at the same code, and a host computes its count target from kappa at
+   tt (model/kappa.py). The table gives kappa from ``make master-bench`` on the circuit
+   of commit a6d3756 (centres on the extracted core).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - code 0
+        - code 8
+        - code 15
+      * - tt
+        - 0.8765
+        - 0.9074
+        - 0.9386
+      * - ss_cold
+        - 0.8729
+        - 0.8941
+        - 0.9215
+      * - ss_hot
+        - 0.8825
+        - 0.9140
+        - 0.9484
+      * - ff_cold
+        - 0.8711
+        - 0.8849
+        - 0.9100
+      * - ff_hot
+        - 0.8681
+        - 0.8686
+        - 0.8928
+      * - ff_hot, 1.62 V
+        - 0.8740
+        - 0.8689
+        - 0.8923
+      * - spread
+        - 1.65%
+        - 5.0%
+        - 6.0%
+
+   kappa stays within 1% of its tt value at code 0 only. At codes 8 and 15 the fast
+   corners run up to 4.9% low, so a centre calibrated on the master at those codes
+   carries that error. Two parts set it: the whole chain's centre moves 2.4 to 3.5%
+   against one stage's own over the corners (the gain stage's pole, which one stage
+   does not see), and the varactor's setting loads A3 (design notes, "Master
+   oscillator").
 
 Enable and power-down
    en high starts the bias block. The sequencer is held in reset until the bias block

@@ -14,7 +14,8 @@ vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
 vcode3 code3 0 dc {vdd*floor(code/8)}
 vclken clk_en 0 dc 0
 
-xbias iref code0 code1 code2 code3 en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
+* trim at its default (16)
+xbias iref code0 code1 code2 code3 0 0 0 0 vdd en clk_en vtn vwn vfn vfp vbn clk bias_ok vdd 0 lectune_bias
 
 * shared line loads of the filter's top level
 cwire_vtn vtn 0 20f

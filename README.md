@@ -14,8 +14,16 @@ and over the mismatch samples with the core (gain stage, BP1 and BP2) as drawn b
 script and extracted; the bias block, the buffer and the sequencer are simulated from
 their schematics. A Python behavioural model follows the transistors' centre within 2%,
 the sequencer passes its Icarus bench and reset test and goes through the stock OpenROAD
-flow, and both configurations close with SIGNOFF PASS. signoff/pending lists three
-targets of the plan that are missed while every row is met, each with its reason. The
+flow, and both of the specification's configurations close with SIGNOFF PASS.
+
+The calibrated mode, which goes beyond the specification, has its analog half built: a
+5-bit trim DAC in the bias block that scales the tuned unit current from 0.63 to 1.51
+(held at its default, today's current, in lectune_top), and lectune_master, a copy of
+one bandpass stage closed into an amplitude-controlled oscillator whose frequency the
+calibration will count. Its configuration, signoff/lectune_cal.toml, judges the
+master's frequency over the filter's centre (kappa) against its typical value and the
+master's off current; the kappa row is missed at ff_cold and stands open.
+signoff/pending lists every target of the plan that is missed, each with its reason. The
 [datasheet](doc/datasheet.rst) gives the figures, the curves and the application notes.
 
 ## Block diagram
@@ -127,8 +135,9 @@ On a fresh machine with the tools below, two commands do all the set-up:
 message. It runs the `ac` bench (transient from power-up, seeded and checked .op, .ac)
 and writes build/response_code8.png. `.ci/run` installs what it uses, builds the
 sequencer netlist, the core's layout and its merged extraction, runs `make test`, prints signoff/pending and
-runs the whole `signoff run` on signoff/lectune_core.toml (the drawn core) and on
-signoff/lectune.toml (every row of the specification).
+runs the whole `signoff run` on signoff/lectune_core.toml (the drawn core), on
+signoff/lectune.toml (every row of the specification) and on signoff/lectune_cal.toml
+(the calibrated mode's rows).
 
 Required tools: ngspice, Yosys (with read_slang), Magic, netgen, KLayout, Icarus Verilog
 (iverilog and vvp), OpenROAD (openroad and sta) with OpenROAD-flow-scripts under
@@ -143,7 +152,7 @@ Other targets:
 
 | target | what it runs |
 |---|---|
-| `make signoff` | both configurations, as CI does |
+| `make signoff` | the three configurations, as CI does |
 | `make layout` | the core's GDS (build/layout), its LVS netlist and doc/lectune_core_layout.png |
 | `make core-extracted` | the core's extraction with parallel units merged, which signoff/lectune.toml simulates |
 | `make cell-bench` | one tuned cell from power-up with the bias block at the five corners, ff_hot at 1.62 V and eight mismatch seeds: V_FG - V_out, f_L, open-loop gain, every device's margin |
@@ -176,7 +185,8 @@ Other targets:
   stage-node naming, passband, Fourier and settling measurements, the noise listing,
   crossings and the response plot; `tests/` tests them, and `tests/faults/` holds the
   planted faults.
-- `signoff/`: the two configurations, the locked limits and the pending list.
+- `signoff/`: the three configurations (the drawn core, the specification's rows and the
+  calibrated mode's own rows), the locked limits and the pending list.
 - `doc/`: the datasheet, design notes (each failure met, with symptom, cause and fix),
   the design review table and the plots.
 
