@@ -83,7 +83,7 @@ samples. "Extracted" means that the core (gain stage, BP1 and BP2) was simulated
 its layout's extraction, with the bias block, buffer and sequencer as schematics with
 junction areas and estimated wire loads.
 
-All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
+All figures come from ``.ci/run`` on a clean clone of commit ed15697 (the whole
 ``signoff run signoff/lectune.toml``), with the core extracted.
 
 .. list-table::
@@ -98,9 +98,9 @@ All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
      - from
    * - centre at code 0
      - at most 25 MHz
-     - 21.6 MHz
+     - 21.7 MHz
      - ff_cold
-     - 14.6 to 21.6 MHz
+     - 14.6 to 21.7 MHz
      - extracted
    * - centre at code 15
      - at least 50 MHz
@@ -128,9 +128,9 @@ All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
      - extracted
    * - the same over 6 mismatch samples
      - at least 12 dB
-     - 18.5 dB
-     - tt, code 0, sample 5
-     - 18.5 to 19.5 dB
+     - 18.6 dB
+     - tt, code 0, sample 3
+     - 18.6 to 19.5 dB
      - extracted
    * - THD at 200 mVpp differential output
      - at most 1%
@@ -152,19 +152,19 @@ All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
      - extracted
    * - settling 2 us after enable
      - at most 50 mV
-     - 18.5 mV
+     - 17.8 mV
      - ff_hot
-     - 1.5 to 18.5 mV
+     - 1.5 to 17.8 mV
      - extracted
    * - the same over 8 mismatch samples
      - at most 50 mV
-     - 20.1 mV
-     - tt, sample 6
-     - 4.4 to 20.1 mV
+     - 13.8 mV
+     - tt, sample 4
+     - 2.2 to 13.8 mV
      - extracted
    * - supply power, code 15
      - at most 1.0 mW
-     - 0.924 mW
+     - 0.941 mW
      - tt
      -
      - extracted
@@ -176,9 +176,9 @@ All figures come from ``.ci/run`` on a clean clone of commit 2c30736 (the whole
      - extracted
    * - phase margin of every feedback loop
      - at least 45 deg
-     - 89.0 deg
+     - 88.9 deg
      - ss_cold, code 15 (the Q loop)
-     - 89.0 to 119.9 deg
+     - 88.9 to 128.2 deg
      - extracted
    * - model against transistors, centre at codes 0, 8, 15
      - at most 5%
@@ -355,10 +355,12 @@ Enable and power-down
    reports current (bias_ok), then it counts the start-up ring's clock and releases the
    gain stage, BP1 and BP2 after 4, 6 and 8 edges (one edge more at a nonzero code,
    which the sequencer first loads into its copy), and stops the ring. ready rises
-   0.41 to 0.68 us after en over the corners and up to 0.75 us over the mismatch
-   samples (start-up bench in CI on commit 2c30736). With en low every bias line sits at its off rail
+   0.39 to 0.69 us after en over the corners and up to 0.78 us over the mismatch
+   samples (start-up bench in CI on commit ed15697). With en low every bias line sits at its off rail
    and the whole IP draws 11 to 25 nA from vdd, 528 nA at ff_hot (``make powerdown`` on
-   commit 2c30736, five corners, codes 0 and 15).
+   commit 2c30736, five corners, codes 0 and 15). ``make powerdown`` was not run again
+   with the trim DAC; the bias block alone draws 0.7 to 3.0 nA with en low over the
+   corners (``make bias-bench`` on commit 5ba1395).
 
 Code
    The code may change at any time. A code that differs from the sequencer's copy
@@ -379,6 +381,6 @@ Figures from the model
    The behavioural model (model/lectune_model.py) takes its parameters from the cells'
    operating points and small-signal figures in the same run as the transistors'
    reference, at the same corner. Its centre is within 1.9% of the transistors at
-   codes 0, 8 and 15 at every corner (``model`` bench in CI on commit 2c30736), so the
+   codes 0, 8 and 15 at every corner (``model`` bench in CI on commit ed15697), so the
    code sweeps, noise
    against frequency and two-tone records above come from it and say so.

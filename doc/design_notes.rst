@@ -1002,6 +1002,18 @@ Trim steps reversed by mismatch (open)
    Before the trim is closed in a loop, either the DAC moves to the larger units and the
    default's 0.33% is accepted, or the control block's search tolerates a reversed step.
 
+Filter figures with the trim at its default
+   The whole signoff run of signoff/lectune.toml in CI on commit ed15697 (trim at 16)
+   against the one on 2c30736 (before the trim): centre at code 0 21.65 MHz at ff_cold
+   (21.6 before), at code 15 54.47 MHz at ss_hot (54.5), peak gain 10.96 dB (11.0),
+   rejection 19.2 and 16.6 dB (unchanged), over the mismatch samples 18.6 dB (18.5),
+   THD 0.43% (unchanged), noise 32.9 nV/rtHz (unchanged), settling 17.8 mV (18.5) and
+   13.8 mV over the samples (20.1), ready 0.39 to 0.69 us (0.41 to 0.68) and up to
+   0.78 us over the samples (0.75), function 10.9 dB (unchanged), and supply power
+   0.941 mW at tt, code 15 (0.924), the trim branch's 9.4 uA. The stability row's
+   88.9 deg (89.0) comes from the corrected stability bench, not from the trim. Every
+   row is met, and power is the one that lost margin (0.059 mW left of 0.076 mW).
+
 Master oscillator
 =================
 

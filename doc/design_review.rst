@@ -261,3 +261,75 @@ further cases held. The second cut answers them.
      - minor
      - Removed, with the wideband P line; 12.1 uA saved at tt, code 15.
      - ``power`` 0.924 mW in the whole signoff run on commit 76263a7; ``make bias-bench``.
+
+Third round
+-----------
+
+The plan for the calibrated mode was reviewed with the signed-off filter, and nine
+cases held (R23 to R31). R23 and the repairs R28, R30 and R31 are answered here.
+R24 to R26 and R29 concern the calibration control and R27 the I/Q pair; they stay
+with those blocks and are not answered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run
+   * - R23
+     - A bandpass stage closed on itself by a wire settles where its swing
+       compresses A2 or A3, 15 to 20% off the filter's centre over the
+       corners, and the shared tails allow a common-mode oscillation.
+     - blocker
+     - lectune_master: the stage with A2's feedback capacitor and Cq cut to
+       a quarter, closed by a MIM-over-varactor divider whose ratio an
+       amplitude loop sets, NMOS input loads that hold the common-mode loop
+       gain at -4.3 dB or less, and a differential comparator. The 1% aim
+       is missed at codes 8 and 15 after three recorded attempts (design
+       notes): the chain's centre moves 2.4 to 3.5% against one stage's own,
+       and the varactor's setting loads A3 (signoff/pending, kappa_spread).
+     - ``make master-bench`` (five corners and ff_hot at 1.62 V, codes 0, 8
+       and 15, commit a6d3756): every run oscillates in its differential
+       mode (common mode under 10 mV), kappa 0.868 to 0.948, spread 1.65,
+       5.0 and 6.0%. The ``kappa`` bench of signoff/lectune_cal.toml runs
+       code 8 at tt, ss_hot and ff_cold in CI, and the planted fault
+       master_cq_unscaled moves kappa by +23% at tt.
+   * - R28
+     - The noise figure's operating point is not checked: .noise solves the
+       point again and falls back to ngspice's transient point.
+     - minor
+     - The noise bench writes the .ac peak from the checked point and the
+       gain that .noise reports at the same frequency, and
+       scripts/noise_point.py prints the input noise only when the two agree
+       within 0.1 dB (tests in tests/test_noise_point.py).
+     - ``noise`` prints noise_gain_gap_db at every corner: -0.026 to
+       -0.011 dB in the ten noise runs of CI on commit ed15697, so every
+       figure was printed.
+   * - R30
+     - The Q loop's comment in lectune_bandpass.spice was wrong, and the
+       mismatch rows see up to the square root of m times a merged bank's
+       spread.
+     - minor
+     - The comment gives the stability bench's figures. The datasheet
+       states the pessimism bank by bank (2.4 times for the tuned tails up
+       to 6.3 times for the gain stage's tail).
+     - The netlist and the datasheet, read after the corrected stability
+       bench ran at the five corners.
+   * - R31
+     - The stability row judged earlier cells, whose fixtures were typed
+       into the bench.
+     - major
+     - scripts/loop_fixtures.py writes each cell's fixture from the stage
+       netlists before the transient (tests in tests/test_loop_fixtures.py),
+       and the bench says which loops it judges on the schematic. Rerunning
+       it found that the current-injection sweep had set 1 A of dc into each
+       output instead of an AC current (design notes), which is fixed too.
+     - ``stability`` at the five corners, codes 0 and 15, with both fixes
+       (signoff sim on commit d16789e): worst phase margin 88.9 deg (Q
+       loop, ss_cold, code 15; 89.0 before). The local loops' margins rose
+       from 111.5 to 150.8 deg to 122.1 to 156.5 deg, and the gain stage's
+       loop gain is 4.8 to 8.4 dB (7.1 to 11.0 dB with the old fixture).
+       The Q loop's gain margin stays 14.6 dB or more.

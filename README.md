@@ -59,7 +59,7 @@ line vt_n; A2, the gain stage and the buffer run on fixed lines.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2c30736 (2026-12-25), whose whole
+Figures from `.ci/run` on a clean clone of commit ed15697 (2026-12-25), whose whole
 `signoff run signoff/lectune.toml` runs every bench from power-up at every corner. The
 core is its layout's extraction by signoff (Magic, with parallel units merged by `make
 core-extracted`); the bias block, buffer and sequencer are schematics with junction areas
@@ -68,21 +68,21 @@ signoff's judged figure.
 
 | Row | Limit | Worst (where) | Range over the runs | Status |
 |---|---|---|---|---|
-| centre_reaches_25: centre at code 0 | at most 25 MHz | 21.6 (ff_cold) | 14.6 to 21.6 | met |
+| centre_reaches_25: centre at code 0 | at most 25 MHz | 21.7 (ff_cold) | 14.6 to 21.7 | met |
 | centre_reaches_50: centre at code 15 | at least 50 MHz | 54.5 (ss_hot) | 54.5 to 78.4 | met |
 | peak_gain | at least 10 dB | 11.0 (ff_hot, code 15) | 11.0 to 21.3 | met |
 | rejection_4x | at least 12 dB | 19.2 (ff_hot, code 0) | 19.2 to 34.0 | met |
 | rejection_quarter | at least 12 dB | 16.6 (ff_hot, code 0) | 16.6 to 19.8 | met |
-| rejection_quarter_mismatch | at least 12 dB | 18.5 (tt, code 0, sample 5) | 18.5 to 19.5 | met |
+| rejection_quarter_mismatch | at least 12 dB | 18.6 (tt, code 0, sample 3) | 18.6 to 19.5 | met |
 | thd | at most 1 % | 0.43 (ss_cold, code 0) | 0.09 to 0.43 | met |
 | noise | at most 60 nV/rtHz | 32.9 (ff_hot, code 0) | 14.2 to 32.9 | met |
 | noise_stretch (gates nothing) | at most 30 nV/rtHz | 32.9 (ff_hot, code 0) | 2 of 10 runs over | missed |
-| settling | at most 50 mV | 18.5 (ff_hot) | 1.5 to 18.5 | met |
-| settling_mismatch | at most 50 mV | 20.1 (tt, sample 6) | 4.4 to 20.1 | met |
-| power | at most 1.0 mW | 0.924 (tt, code 15) | | met |
+| settling | at most 50 mV | 17.8 (ff_hot) | 1.5 to 17.8 | met |
+| settling_mismatch | at most 50 mV | 13.8 (tt, sample 4) | 2.2 to 13.8 | met |
+| power | at most 1.0 mW | 0.941 (tt, code 15) | | met |
 | function_typical | at least 10 dB | 15.6 (tt, code 15) | 15.6 to 18.3 | met |
 | function | at least 10 dB | 10.9 (ff_hot, code 15) | 10.9 to 20.1 | met |
-| stability: phase margin | at least 45 deg | 89.0 (ss_cold, code 15) | 89.0 to 119.9 | met |
+| stability: phase margin | at least 45 deg | 88.9 (ss_cold, code 15) | 88.9 to 128.2 | met |
 | model_agreement: model against transistors | at most 5 % | 1.90 (ff_cold) | 0.95 to 1.90 | met |
 | logic_bench: failed checks | 0 | 0 | | met |
 | logic_reset: unknown outputs | 0 | 0 | | met |
@@ -100,6 +100,20 @@ SIGNOFF PASS for the drawn core: Magic and KLayout DRC clean, netgen LVS match,
 54,272 um2, and the planted layout fault (a C1 unit moved onto the dummy's plate) caught
 by LVS.
 
+The calibrated mode's own rows (`signoff run signoff/lectune_cal.toml`, same run, tt,
+ss_hot and ff_cold at code 8) give SIGNOFF OPEN, since kappa misses 1% at ff_cold:
+
+| Row | Limit | Worst (where) | Range over the runs | Status |
+|---|---|---|---|---|
+| kappa_error: kappa against its tt value | at most 1 % | 2.48 (ff_cold) | 0.005 to 2.48 | missed, open in signoff/pending |
+| kappa_error_typical: the same at tt | at most 1 % | 0.005 (tt) | | met |
+| master_off_current: master disabled | at most 1 uA | 0.19 (ss_hot) | 0.18 to 0.19 | met |
+
+The master runs at 45.26, 38.48 and 53.89 MHz against centres of 49.87, 42.10 and
+60.90 MHz (kappa 0.907, 0.914 and 0.885) with duty cycles of 0.50 to 0.55. The planted
+master fault (Cq left at the filter's size) moves kappa by 23.0% at tt and is caught by
+kappa_error_typical.
+
 Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz):
 
 | corner | centre, code 0 / 15 | peak gain, code 0 / 15 | noise, code 0 / 15 |
@@ -107,7 +121,7 @@ Per corner, from the same run (centre in MHz, peak gain in dB, noise in nV/rtHz)
 | tt | 17.5 / 64.4 | 18.6 / 15.6 | 20.9 / 20.5 |
 | ss_cold | 18.5 / 67.1 | 21.3 / 18.1 | 14.2 / 14.2 |
 | ss_hot | 14.6 / 54.5 | 20.6 / 17.3 | 21.9 / 21.9 |
-| ff_cold | 21.6 / 78.4 | 16.3 / 13.5 | 18.9 / 18.2 |
+| ff_cold | 21.7 / 78.4 | 16.3 / 13.5 | 18.9 / 18.2 |
 | ff_hot | 16.8 / 61.8 | 13.3 / 11.0 | 32.9 / 30.8 |
 
 The noise on the schematic, which the specification also asks for, is 12.9 to
@@ -194,7 +208,7 @@ Other targets:
 
 Each figure names the run that made it; the plan's budget follows in brackets.
 
-- Range (whole signoff run in CI on 2c30736, extracted core): code 0 at most 21.6 MHz
+- Range (whole signoff run in CI on ed15697, extracted core): code 0 at most 21.7 MHz
   (ff_cold) [23.75], code 15 at least 54.5 MHz (ss_hot) [52.5].
 - Peak gain (same run): 11.0 dB at ff_hot, code 15 [14 dB]. The drawn core's wiring
   takes about 4 dB from the schematic's figure at every corner; the gain stage's 8:1 and
@@ -214,15 +228,18 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   0.31 MHz, 9.8 nV/rtHz at tt, 89 to 103 uA.
 - THD (same run): 0.43% at ss_cold, code 0 [0.5%]; the buffer's sink keeps 153 mV
   at the trough at ss_cold, code 15 [150 mV].
-- Supply power at code 15, tt (same run): 0.924 mW [0.85 mW]; the six-unit tuned tails
+- Supply power at code 15, tt (same run): 0.941 mW [0.85 mW]; the six-unit tuned tails
   and the gain stage's 100 uA took it over the plan's budget, within the 1.0 mW limit.
-- Start-up (same run): 18.5 mV worst over the corners and 20.1 mV over the mismatch
-  samples [25 mV]; ready rises 0.41 to 0.68 us after en over the corners and up to
-  0.75 us over the samples [0.8 us]. The sequencer loads the code into its copy first,
+  The trim's reference branch (9.4 uA, within the plan's 10 uA for it) added 0.017 mW to
+  the 0.924 mW of the CI run on 2c30736.
+- Start-up (same run): 17.8 mV worst over the corners and 13.8 mV over the mismatch
+  samples [25 mV]; ready rises 0.39 to 0.69 us after en over the corners and up to
+  0.78 us over the samples [0.8 us]. The sequencer loads the code into its copy first,
   so a nonzero code takes one edge more than code 0.
-- Stability (stability bench on b79d8ff): phase margin 89.0 deg or more [45 deg]; the Q
-  loop peaks at -1.4 to +2.5 dB, so it crosses 0 dB at tt and the ss corners, with a
-  gain margin of 14.6 dB or more.
+- Stability (same run, fixtures written from the netlists and current injected as AC):
+  phase margin 88.9 deg or more [45 deg]; the Q loop peaks at -1.4 to +2.5 dB, so it
+  crosses 0 dB at tt and the ss corners, with a gain margin of 14.6 dB or more. The cells'
+  own loops keep 122 deg or more.
 - One tuned cell, sized as A1 (`make cell-bench` on 76263a7): f_L 0.24 to 0.38 MHz over
   the corners and seeds [0.2 to 0.6]; Vds margin 104 mV or more for every device at
   every run [100 mV] except the tail at ss_cold, code 15, which keeps 21.5 mV with six
@@ -234,16 +251,17 @@ Each figure names the run that made it; the plan's budget follows in brackets.
   6.0% at codes 0, 8 and 15 [1%, missed]; it stays within 1% of its tt value at code 0
   only (design notes, "kappa against the 1% aim"). A master run at code 8 takes 114 to
   135 s of CPU time.
-- CPU time: `.ci/run` on a clean clone of 2c30736 with an empty HOME took 11 min 48 s of
-  wall time and 4,206 s of CPU time (4,032 s user, 174 s system) on an otherwise idle
-  8-core machine, with both configurations at SIGNOFF PASS and 373 tests passed. The
-  run times summed from signoff's logs (each run.log against its command line) come to
-  4,414 s, faults included [5,000 s]: start-up 946 s (13 runs), ac 874 s (22), function
-  446 s (10), noise 379 s (10), thd 274 s (4), the model bench 449 s (5 corners), the
-  flow 50 s, the logic bench 2 s, power and stability 111 s, and the four faults 876 s.
-  The sequencer's code copy nearly doubled the cost of each whole-chain step, and the
-  benches now run only the first 1.2 us, where the sequencer counts, with the 1 ns step cap
-  (design notes, "Whole-chain runs twice as slow with the code register"). Earlier CI
-  runs of the same work spread by up to 38% on this machine, so the margin is thin.
-  Spread over two cores 4,206 s comes to about 35 minutes, an estimate that was not run
-  [120 minutes].
+- CPU time: `.ci/run` on a clean clone of ed15697 with an empty HOME took 21 min 14 s of
+  wall time and 6,144 s of CPU time (5,945 s user, 199 s system) on an otherwise idle
+  8-core machine, with lectune_core and lectune at SIGNOFF PASS, lectune_cal at SIGNOFF
+  OPEN and 475 tests passed. The run times summed from signoff's logs (each run.log
+  against its command line) come to 5,733 s over the three configurations, faults
+  included [7,000 s]: start-up 1,327 s (13 runs), ac 1,138 s (22), function 495 s (10),
+  noise 514 s (10), thd 349 s (4), the model bench 567 s (5 corners), stability 88 s,
+  power 61 s, the flow 72 s, the logic bench 4 s, the four faults of lectune 395 s, the
+  drawn core's configuration 23 s, and lectune_cal 695 s (the kappa bench 519 s at three
+  corners, its fault 173 s). The whole-chain benches cost about 25% more than in the run
+  on 2c30736 (ac 874 s, start-up 946 s then), of which the trim's added devices are one
+  part and this machine's spread between runs (up to 38% before) another; the two were
+  not separated. Spread over two cores 6,144 s comes to about 52 minutes, an estimate
+  that was not run [120 minutes].
