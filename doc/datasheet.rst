@@ -298,7 +298,8 @@ Trim
 
 Master oscillator
    lectune_master is the reference that the calibrated mode counts against. It is one
-   bandpass stage on vt_n, with A2's feedback capacitor and Cq cut to a quarter, closed
+   bandpass stage on vt_n, with A2's feedback capacitor cut to a quarter and Cq to about
+   0.39 of the filter's, closed
    by a capacitive divider whose lower capacitor, a varactor, is set by an amplitude
    loop, and a differential comparator gives a CMOS clock on osc. It runs only while
    osc_en is high and draws 0.17 to 0.19 uA when off at most corners, 0.58 uA at ff_hot

@@ -1018,7 +1018,8 @@ Master oscillator
 =================
 
 The master (spice/lectune_master.spice) is one bandpass stage of the filter on vt_n,
-with A2's feedback capacitor and Cq both cut to a quarter, closed by a capacitive
+with A2's feedback capacitor cut to a quarter and Cq to about 0.39 of the filter's (the
+rise that G reaches with A2's finite loop gain), closed by a capacitive
 divider from each output back to the same side's input. The divider's lower capacitor
 is a varactor, which an amplitude loop sets so that the loop gain at the centre sits
 just above unity. The calibration counts its cycles, so what matters is kappa, its
@@ -1196,3 +1197,19 @@ The count error of the short run: the 128 cycles that the master bench counts fr
 code 0. With the master off the supply branch draws 0.17 to 0.19 uA, 0.58 uA at
 ff_hot with 1.62 V and 1.01 uA at ff_hot. At code 8 a run takes 114 to 135 s of CPU
 time (tt, ss_hot and ff_cold, four runs side by side).
+
+kappa bench's ac run stopped in the kit's includes
+   Symptom: the first ``signoff sim signoff/lectune_cal.toml kappa --corner tt`` ran the
+   master and then failed in the ac deck with "stage_nodes.py: error: includes nested too
+   deep" at one of the kit's ESD device files. Cause: scripts/kappa_bench.py wrote
+   signoff's header into the deck as an .include, one level deeper than signoff's own
+   benches, which write it in, so stage_nodes.py's depth limit was passed inside the kit.
+   Fix: the header's text is written into the deck (test in tests/test_kappa_bench.py),
+   and the same command then gave kappa at tt, ss_hot and ff_cold.
+
+Master fault aimed at an open row
+   Symptom: ``signoff run signoff/lectune_cal.toml`` failed its faults check:
+   master_cq_unscaled was aimed at kappa_error, which fails at ff_cold without the fault,
+   so signoff could count no catch. Cause: the kappa row is open (ff_cold, 2.48%). Fix:
+   a row at tt alone, kappa_error_typical, checks that model/kappa.py follows the
+   circuit, and the fault is aimed at it; the fault moves kappa by 23.0% at tt.

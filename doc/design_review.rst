@@ -284,8 +284,8 @@ with those blocks and are not answered yet.
        compresses A2 or A3, 15 to 20% off the filter's centre over the
        corners, and the shared tails allow a common-mode oscillation.
      - blocker
-     - lectune_master: the stage with A2's feedback capacitor and Cq cut to
-       a quarter, closed by a MIM-over-varactor divider whose ratio an
+     - lectune_master: the stage with A2's feedback capacitor cut to a
+       quarter and Cq to about 0.39 of the filter's, closed by a MIM-over-varactor divider whose ratio an
        amplitude loop sets, NMOS input loads that hold the common-mode loop
        gain at -4.3 dB or less, and a differential comparator. The 1% aim
        is missed at codes 8 and 15 after three recorded attempts (design

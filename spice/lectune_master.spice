@@ -1,8 +1,8 @@
 * lectune_master: bandpass-stage oscillator on the tuned line, for the calibration counter
 
 * The stage is the filter's bandpass stage with A2's feedback capacitor cut to a quarter,
-* so its gain G is about 2.8 times the filter's, and Cq cut by the same factor, so G q/k
-* and the centre stay. A capacitive divider from each output back to the same side's
+* so its gain G is about 2.8 times the filter's, and Cq cut to about 0.39 of the filter's,
+* the rise that G reaches with A2's finite loop gain, so G q/k and the centre stay. A capacitive divider from each output back to the same side's
 * input closes it. Its lower capacitor is a varactor, which the amplitude loop sets so
 * that the loop gain at the centre sits just above unity and every cell stays linear.
 
@@ -36,6 +36,8 @@ xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=3.1 $ with the taps, BP2's dumm
 xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=3.1 $ with the taps, BP2's dummy
 
 * feedback divider, six units on top
+* Six units over the varactor's 60 to 660 fF let the loop gain span -7.1 to +1.5 dB at
+* ff_hot, code 15 and -0.6 to +6.4 dB at ss_cold, code 0, so unity lies in reach everywhere.
 xtoppa outp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtoppb outp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xtoppc outp inp sky130_fd_pr__cap_mim_m3_1 w=4 l=4

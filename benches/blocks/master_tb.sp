@@ -8,10 +8,11 @@
 vvdd vdd 0 dc {vdd} pwl(0 0 0.1u {vdd})
 ven en 0 dc {vdd} pwl(0 0 0.2u 0 0.201u {vdd})
 iiref iref 0 dc 10u pwl(0 0 0.1u 10u)
-vcode0 code0 0 dc {vdd*(code-2*floor(code/2))}
-vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))}
-vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))}
-vcode3 code3 0 dc {vdd*floor(code/8)}
+* the code bits follow the supply, so every source starts at 0 V
+vcode0 code0 0 dc {vdd*(code-2*floor(code/2))} pwl(0 0 0.1u {vdd*(code-2*floor(code/2))})
+vcode1 code1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} pwl(0 0 0.1u {vdd*(floor(code/2)-2*floor(code/4))})
+vcode2 code2 0 dc {vdd*(floor(code/4)-2*floor(code/8))} pwl(0 0 0.1u {vdd*(floor(code/4)-2*floor(code/8))})
+vcode3 code3 0 dc {vdd*floor(code/8)} pwl(0 0 0.1u {vdd*floor(code/8)})
 vclken clk_en 0 dc 0
 
 * trim at its default (16)
