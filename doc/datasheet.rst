@@ -52,7 +52,8 @@ outp, outn  output     differential output into 300 fF per side. The DC level
 iref        input      reference current of 10 uA, sunk from the pin. The pin sits
                        at 0.45 V (ss_cold) to 1.03 V (ff_hot)
 code[3:0]   input      tuning code, 1.8 V CMOS; may change at any time
-en          input      enable, 1.8 V CMOS; low powers the IP down
+en          input      enable, 1.8 V CMOS. Raise it only once vdd has settled
+                       within 1.62 to 1.98 V. Low powers the IP down.
 ready       output     high once the last stage is released, 1.8 V CMOS
 vdd, vss    supply     1.62 to 1.98 V
 ==========  =========  ==========================================================
@@ -357,11 +358,16 @@ Enable and power-down
    gain stage, BP1 and BP2 after 4, 6 and 8 edges (one edge more at a nonzero code,
    which the sequencer first loads into its copy), and stops the ring. ready rises
    0.39 to 0.69 us after en over the corners and up to 0.78 us over the mismatch
-   samples (start-up bench in CI on commit ed15697). With en low every bias line sits at its off rail
-   and the whole IP draws 11 to 25 nA from vdd, 528 nA at ff_hot (``make powerdown`` on
-   commit 2c30736, five corners, codes 0 and 15). ``make powerdown`` was not run again
-   with the trim DAC; the bias block alone draws 0.7 to 3.0 nA with en low over the
-   corners (``make bias-bench`` on commit 5ba1395).
+   samples (start-up bench in CI on commit ed15697). Raise en only once the supply has
+   settled within its range. bias_ok senses currents, not the supply, so with en tied
+   to vdd, or raised while the supply still ramps over microseconds, the stages are
+   released early and the gain stage sits near a rail for tens of microseconds. Such
+   a start fails the settling row and has little gain until the gain stage recovers.
+   With en low every bias line sits at its off rail and the whole IP draws 11 to 25 nA
+   from vdd, 528 nA at ff_hot (``make powerdown`` on commit 2c30736, five corners,
+   codes 0 and 15). ``make powerdown`` was not run again with the trim DAC; the bias
+   block alone draws 0.7 to 3.0 nA with en low over the corners (``make bias-bench``
+   on commit 5ba1395).
 
 Code
    The code may change at any time. A code that differs from the sequencer's copy
@@ -376,7 +382,8 @@ What ready means
    It does not mean that the outputs have settled: after enable each stage output is
    within 50 mV of its final level 2 us after en, and after a code change 2 us after
    the change. A receiver that needs the filter's full accuracy waits 2 us after ready
-   rises.
+   rises. ready rises before the supply has settled when en is raised early, and then
+   says nothing about the outputs.
 
 Figures from the model
    The behavioural model (model/lectune_model.py) takes its parameters from the cells'

@@ -542,38 +542,38 @@ named.
    the code copy and before block_bench.py set the kit's BSIM mode, read within 0.2 MHz
    and 0.2 dB of these figures:
 
-   ========================================  ==========  =========  ================
-   run                                       centre MHz  peak dB    rejection 4x / 1/4 dB
-   ========================================  ==========  =========  ================
-   ff_hot at 1.62 V, code 0                  16.1        13.2       19.1 / 16.6
-   ff_hot at 1.62 V, code 15                 59.9        10.8       30.8 / 17.4
-   ss devices, low caps, -40 C, code 0       19.9        16.9       20.6 / 18.5
-   ss devices, low caps, -40 C, code 15      72.5        14.1       32.2 / 19.0
-   ff devices, high caps, 85 C, code 0       15.5        17.9       20.8 / 18.3
-   ff devices, high caps, 85 C, code 15      57.1        15.2       32.6 / 19.3
-   en tied to the supply, ss_cold, code 0    18.5        21.3       22.3 / 19.2
-   en tied to the supply, ss_cold, code 15   67.1        18.1       34.0 / 19.8
-   en tied to the supply, ff_hot, code 0     16.8        13.3       19.2 / 16.6
-   en tied to the supply, ff_hot, code 15    61.8        11.0       30.8 / 17.4
-   ========================================  ==========  =========  ================
+   ===================================================  ==========  =========  ================
+   run                                                  centre MHz  peak dB    rejection 4x / 1/4 dB
+   ===================================================  ==========  =========  ================
+   ff_hot at 1.62 V, code 0                             16.1        13.2       19.1 / 16.6
+   ff_hot at 1.62 V, code 15                            59.9        10.8       30.8 / 17.4
+   ss devices, low caps, -40 C, code 0                  19.9        16.9       20.6 / 18.5
+   ss devices, low caps, -40 C, code 15                 72.5        14.1       32.2 / 19.0
+   ff devices, high caps, 85 C, code 0                  15.5        17.9       20.8 / 18.3
+   ff devices, high caps, 85 C, code 15                 57.1        15.2       32.6 / 19.3
+   en tied to the 0.1 us supply ramp, ss_cold, code 0   18.5        21.3       22.3 / 19.2
+   en tied to the 0.1 us supply ramp, ss_cold, code 15  67.1        18.1       34.0 / 19.8
+   en tied to the 0.1 us supply ramp, ff_hot, code 0    16.8        13.3       19.2 / 16.6
+   en tied to the 0.1 us supply ramp, ff_hot, code 15   61.8        11.0       30.8 / 17.4
+   ===================================================  ==========  =========  ================
 
    The start-up bench at ff_hot with 1.62 V read 14.1 mV. The same target on the
    schematic of commit 451c4d0 held every limit too; its figures are in the history
    of this file.
 
 ``make crossings`` forced_wake (same run)
-   The start-up bench with en tied to the ramping supply and the sequencer's four state
-   flip-flops held in the released state by bench currents into their slave latches
-   until 80 ns (``wake_released=1`` in the harness). Now that the sequencer keeps a copy
-   of the code, ready stayed low while the state was held (under 0.1 mV at 79 ns),
-   where the run on commit 76263a7, before the copy, read 1.28 V (ss_cold) and 1.56 V
-   (ff_hot). The bench does not force the copy, and a copy unequal to the code holds
-   ready low, which is the likely reason; the copy's nodes were not read. So the case
-   of ready high with a stage in reset is now covered by the Icarus reset test (every
-   state of all eight flip-flops with every code) alone. After the hold the
-   sequence ran from its start, ready rose 0.63 us (ss_cold) and 0.35 us (ff_hot) after
-   the ramp ended, and every stage settled within 11.8 mV (ss_cold) and 22.2 mV
-   (ff_hot) of its final level 2 us after enable, both end codes, against 50 mV.
+   The start-up bench with en tied to the supply as it ramps from 0 V in 0.1 us and the
+   sequencer's four state flip-flops held in the released state by bench currents into
+   their slave latches until 80 ns (``wake_released=1`` in the harness). Now that the
+   sequencer keeps a copy of the code, ready stayed low while the state was held (under
+   0.1 mV at 79 ns), where the run on commit 76263a7, before the copy, read 1.28 V
+   (ss_cold) and 1.56 V (ff_hot). The bench does not force the copy, and a copy unequal
+   to the code holds ready low, which is the likely reason; the copy's nodes were not
+   read. So the case of ready high with a stage in reset is now covered by the Icarus
+   reset test (every state of all eight flip-flops with every code) alone. After the
+   hold the sequence ran from its start, ready rose 0.63 us (ss_cold) and 0.35 us
+   (ff_hot) after the ramp ended, and every stage settled within 11.8 mV (ss_cold) and
+   22.2 mV (ff_hot) of its final level 2 us after enable, both end codes, against 50 mV.
 
 ``make code-step`` (circuit of commit ea17c10, core extracted, block_bench.py of 21b848d)
    Power-up at one end code, then a step to the other at 4 us. ready fell 0.8 to

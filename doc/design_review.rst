@@ -113,7 +113,9 @@ sequence.
      - minor
      - The clock stops on a decode of the released state, and every state
        reaches it. The sequencer is also held in reset until the bias block
-       reports current (S1).
+       reports current (S1). The case covered is a supply that ramps in
+       0.1 us; with en high on a ramp of microseconds the chain fails the
+       settling row (S1).
      - ``logic_reset``: scripts/logic_bench.py loads every state of the eight
        flip-flops (state and code copy) with each of the 16 codes, on the RTL
        and on the synthesised netlist in Icarus, and counts every run that is
@@ -127,11 +129,17 @@ sequence.
      - bias_en is en itself, and the sequencer's asynchronous reset is held
        until bias_ok rises, which needs the reference current and the
        wideband lines at half their current. The ring starts on bias_ok.
-     - ``make crossings`` (forced_wake): the counter held released while the
-       supply ramps is cleared by the reset once the hold ends, and the chain
-       settles within 22.2 mV at ss_cold and ff_hot (design notes, runs
-       outside CI). ``logic_reset`` starts the sequencer from every state
-       of its eight flip-flops with every code.
+       This covers a supply that ramps in 0.1 us. bias_ok senses currents,
+       not the supply, so with en tied to a supply that ramps over
+       microseconds the stages are released before the supply settles and
+       the chain fails the settling row. The datasheet asks that en rise
+       only once vdd has settled.
+     - ``make crossings`` (forced_wake, en tied to a supply that ramps in
+       0.1 us): the counter held released while the supply ramps is cleared
+       by the reset once the hold ends, and the chain settles within 22.2 mV
+       at ss_cold and ff_hot (design notes, runs outside CI). ``logic_reset``
+       starts the sequencer from every state of its eight flip-flops with
+       every code.
    * - S2
      - The rows bound on extracted transistors are judged on the schematic,
        so layout capacitance could move the centre unseen.

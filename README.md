@@ -176,7 +176,7 @@ Other targets:
 | `make bias-bench`, `make buffer-bench` | the bias block's lines and the buffer at the five corners; the trim DAC's default error, range, steps and branch current there and over eight mismatch seeds |
 | `make noise-contrib` | the noise bench on the schematic at its worst corner (ff_hot, code 0) with each block's share and each device's thermal and flicker parts |
 | `make noise-schematic` | the noise row on the schematic at every corner |
-| `make crossings` | the whole chain, core extracted, at ff_hot with 1.62 V, with passives against transistors, with en tied to the ramping supply, and with the sequencer forced to wake released |
+| `make crossings` | the whole chain, core extracted, at ff_hot with 1.62 V, with passives against transistors, with en tied to the supply as it ramps from 0 V in 0.1 us, and with the sequencer forced to wake released on the same ramp |
 | `make ac-seeding`, `make sequencer-tb`, `make gmid` | the .op with and without seeding, the sequencer alone, gm/ID tables |
 | `make logic` | the sequencer's self-checking bench and reset test in Icarus, on the RTL and the synthesised netlist |
 | `make flow`, `make sequencer-layout` | the sequencer through OpenROAD-flow-scripts with its slack at the slow and fast corners; the routed layout's picture |
