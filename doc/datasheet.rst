@@ -362,7 +362,12 @@ Enable and power-down
    settled within its range. bias_ok senses currents, not the supply, so with en tied
    to vdd, or raised while the supply still ramps over microseconds, the stages are
    released early and the gain stage sits near a rail for tens of microseconds. Such
-   a start fails the settling row and has little gain until the gain stage recovers.
+   a start fails the settling row and has little gain until the gain stage recovers. In
+   one start with en tied to a supply ramped from 0 V in 10 us (tt, code 0, core
+   extracted, circuit of commit 34f4a5d; the start-up bench with its ramp lengthened in
+   a copy that is not committed, run once outside CI), ready rose with vdd at 1.32 V,
+   the gain stage's outputs sat 520 mV above their final level 2 us after vdd passed
+   1.62 V, and every stage was within 50 mV only 28.9 us after that crossing.
    With en low every bias line sits at its off rail and the whole IP draws 11 to 25 nA
    from vdd, 528 nA at ff_hot (``make powerdown`` on commit 2c30736, five corners,
    codes 0 and 15). ``make powerdown`` was not run again with the trim DAC; the bias

@@ -132,7 +132,8 @@ sequence.
        This covers a supply that ramps in 0.1 us. bias_ok senses currents,
        not the supply, so with en tied to a supply that ramps over
        microseconds the stages are released before the supply settles and
-       the chain fails the settling row. The datasheet asks that en rise
+       the chain fails the settling row (datasheet, "Enable and
+       power-down", a 10 us ramp at tt). The datasheet asks that en rise
        only once vdd has settled.
      - ``make crossings`` (forced_wake, en tied to a supply that ramps in
        0.1 us): the counter held released while the supply ramps is cleared
